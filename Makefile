@@ -1,0 +1,43 @@
+# wetwell-bias: benches, measurements and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/wetwell.toml
+
+SCANS := build/scan/system.inc build/scan/pump_block.inc
+PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
+
+.PHONY: all gen sim test pytest signoff pending clean
+
+all: gen
+
+# generated includes
+build/scan/system.inc: benches/system.sp $(wildcard cells/*.sp array/*.sp) $(PATTERNS) wwb/scan.py wwb/netlist.py
+	$(PYTHON) -m wwb.scan benches/system.sp --out $@ --forward-from 9e-6
+
+build/scan/pump_block.inc: benches/pump_block.sp cells/wwb_pump.sp wwb/scan.py wwb/netlist.py
+	$(PYTHON) -m wwb.scan benches/pump_block.sp --out $@ --under xdut
+
+gen: $(SCANS)
+
+# whole circuit at typical
+sim: gen
+	$(SIGNOFF) sim $(CONFIG) system --corner tt
+	$(SIGNOFF) sim $(CONFIG) supply --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: gen
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+supply: generator and array in regulation at the nominal code, well pre-charged
+
+* supplies
+VDD vdd 0 {vdd}
+VDRV vdrv 0 {vdd}
+
+* clock driver on VDD, 1 MHz, 2 ns edges
+VCK ck0 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+XCKP clk ck0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCKN clk ck0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* EN high, code 14, the 0.60 V code at typical (TRIM3 to TRIM1 high)
+VEN en0 0 0
+XENP en en0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XENN en en0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+VTH thi 0 0
+VTL tlo 0 {vdd}
+XTHP th thi vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTHN th thi 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTLP tl tlo vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTLN tl tlo 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* generator and the idle array
+.include cells/wwb_top.sp
+XDUT vdd 0 clk en tl th th th tl vwell wwb_top
+XARR vdd 0 vwell xarr_wwla xarr_wwlr xarr_rwla xarr_foota xarr_preb xarr_wea xarr_da
++ xarr_wer xarr_de xarr_do xarr_rda wwb_array
+.include array/pattern_idle.inc
+
+* well 20 mV shallow of the target, so the first decision pumps
+.ic v(vwell)=-0.58
+
+.tran 10n 400u
+.control
+save v(vwell) v(vdd) v(xdut.pump_req) i(vdd)
+run
+wrdata supply.txt v(vwell) v(vdd) v(xdut.pump_req) i(vdd)
+.endc
+.end

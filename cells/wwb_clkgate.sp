@@ -1,0 +1,86 @@
+* wwb_clkgate: per-edge pump clock gate and boost latch
+
+.subckt wwb_clkgate CLK EN REF_OK PUMP_REQ STEP BOOST VDD VSS
+
+* clock buffer
+X1 CLK CLKB VDD VSS wwb_clkgate_inv
+X2 CLKB CLKI VDD VSS wwb_clkgate_inv
+
+* enable
+X3 EN REF_OK ENOKB VDD VSS wwb_clkgate_nand2
+X4 ENOKB ENOK VDD VSS wwb_clkgate_inv
+
+* decision
+X5 ENOK PUMP_REQ GOB VDD VSS wwb_clkgate_nand2
+X6 GOB GO VDD VSS wwb_clkgate_inv
+
+* next state, toggled when GO
+X7 QB D GO GOB VDD VSS wwb_clkgate_tg
+X8 Q D GOB GO VDD VSS wwb_clkgate_tg
+
+* rising-edge latch, transparent while CLK is low
+X9 D LA CLKB CLKI VDD VSS wwb_clkgate_latch
+* falling-edge latch, transparent while CLK is high
+X10 D LB CLKI CLKB VDD VSS wwb_clkgate_latch
+
+* edge select: the closed latch drives the output
+X11 LA QN CLKI CLKB VDD VSS wwb_clkgate_tg
+X12 LB QN CLKB CLKI VDD VSS wwb_clkgate_tg
+X13 QN Q VDD VSS wwb_clkgate_inv
+X14 Q QB VDD VSS wwb_clkgate_inv
+X15 QB STEP VDD VSS wwb_clkgate_inv
+
+* arm once the comparator asks for charge after enable
+X16 GOB ARMEDB ARMED VDD VSS wwb_clkgate_nand2
+X17 ENOK ARMED ARMEDB VDD VSS wwb_clkgate_nand2
+
+* boost from enable until the first stop
+X18 PUMP_REQ PRB VDD VSS wwb_clkgate_inv
+X19 ENOK ARMED PRB CLRB VDD VSS wwb_clkgate_nand3
+X20 ENOK BOOSTB BOOSTI VDD VSS wwb_clkgate_nand2
+X21 CLRB BOOSTI BOOSTB VDD VSS wwb_clkgate_nand2
+X22 BOOSTI BOOSTN VDD VSS wwb_clkgate_inv
+X23 BOOSTN BOOST VDD VSS wwb_clkgate_inv
+.ends wwb_clkgate
+
+* inverter
+.subckt wwb_clkgate_inv A Y VDD VSS
+* minimum devices: the clock path sets the gate's supply current
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends wwb_clkgate_inv
+
+* two-input nand
+.subckt wwb_clkgate_nand2 A B Y VDD VSS
+* minimum devices
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNA Y A M VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB M B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends wwb_clkgate_nand2
+
+* three-input nand
+.subckt wwb_clkgate_nand3 A B C Y VDD VSS
+* minimum devices
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNA Y A M1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB M1 B M2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNC M2 C VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends wwb_clkgate_nand3
+
+* transmission gate, on while ON is high and ONB low
+.subckt wwb_clkgate_tg A Y ON ONB VDD VSS
+* minimum devices
+XN A ON Y VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP A ONB Y VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends wwb_clkgate_tg
+
+* latch with inverted output, transparent while OPEN is high
+.subckt wwb_clkgate_latch D QB OPEN OPENB VDD VSS
+X1 D S OPEN OPENB VDD VSS wwb_clkgate_tg
+X2 S QB VDD VSS wwb_clkgate_inv
+X3 QB F VDD VSS wwb_clkgate_inv
+X4 F S OPENB OPEN VDD VSS wwb_clkgate_tg
+.ends wwb_clkgate_latch

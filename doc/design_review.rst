@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work, and its fixes are part of the
+architecture. A second reading of the fixed plan found two more cases. The
+table gives each finding's failing case, its severity, what the design does
+about it, and the bench or test that covers it. A bench named here is a
+[[bench]] of ``signoff/wetwell.toml``; where it is not built yet, the case
+stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A switch gated from the 0-to-VDD phases leaks the well and lifts an
+       idle flying node to +1.5 V, putting up to 3.5 V on a cross-coupled
+       gate.
+     - serious
+     - Every pump switch is gated from the opposite flying node, both plates
+       are low in the dead time, and transfer p-wells follow the lower
+       terminal.
+     - ``pump_block`` (rows ``pump_block_oxide``, ``pump_block_junction``,
+       ``pump_block_forward``) at every corner; fault
+       ``switch_gated_from_phase``; ``system_forward``.
+   * - 2
+     - The well's junction to the array deep n-well lifts VWELL with a 10 us
+       VDD ramp until the array n+ conducts.
+     - serious
+     - ``wwb_clamp`` holds the well with a power-on nfet driven to VDD while
+       REF_OK is low, and a ramp diode acts before VDD can drive any gate.
+     - ``system`` (rows ``system_ramp_well``, ``system_forward``,
+       ``settle``).
+   * - 3
+     - A 0.5 pF flying capacitor gives 35 to 40 mV of ripple at ff with 50 nA
+       added.
+     - serious
+     - Weak half of 0.25 pF for regulation, strong half under BOOST, a
+       decision before every clock edge.
+     - ``ripple`` (row ``ripple``).
+   * - 4
+     - One 0.35 to 0.5 pF pump settles too late at ss.
+     - serious
+     - The strong half (0.6 pF) runs under BOOST until the first stop.
+     - ``system`` (row ``settle`` at ss).
+   * - 5
+     - A diode-stack VREF drifts 37 to 70 mV from 27 to 70 C.
+     - serious
+     - VREF carries a PTAT term in ``wwb_ref``.
+     - ``ref_block`` (printed ``drift_max_mv``); row ``trim_temp`` needs the
+       trimtemp bench, which is pending.
+   * - 6
+     - A coarse ratio trim with a fine current trim jumps by 52 mV between
+       corners at the segment boundary.
+     - serious
+     - The trim is one exponential current DAC.
+     - ``trim`` (row ``trim_step``).
+   * - 7
+     - Code 31 at 1.98 V puts 2.8 to 2.9 V across the array junctions.
+     - serious
+     - The specified span is -0.45 to -0.75 V; the extremes bench runs the
+       codes nearest its ends.
+     - ``extremes`` (pending).
+   * - 8
+     - Seventeen free-running flops cost 440 nA.
+     - serious
+     - Two synchroniser flops run freely; the rest sit behind a kit clock
+       gate.
+     - ``supply`` once the control logic exists (pending).
+   * - 9
+     - Closed-loop trim runs exceed the CI time.
+     - serious
+     - The code table comes from trip levels; regulated runs end after their
+       pump stops; bench CPU times are tabulated in README.md.
+     - ``trim``; the CI run time.
+   * - 10
+     - EN falling 5 ns after a clock edge gives the pump a runt phase.
+     - minor
+     - ``wwb_clkgate`` latches EN and REF_OK with PUMP_REQ before each edge.
+     - EN-edge bench (pending).
+   * - 11
+     - At ss a cascode gated at VSS can't pull the clamp gate to the well, so
+       the clamp never releases.
+     - serious
+     - The shifter's nfet cascodes take MIDN (near VDD/2) and its pfet
+       cascodes MIDP (near 0.45 V).
+     - ``system`` at ss.
+   * - 12
+     - EN falls at ff with the well at -0.76 V and the clamp gate goes to VDD:
+       2.74 V of oxide.
+     - serious
+     - While clamping, the shifter limits the clamp gate to MIDN less a
+       threshold; full VDD reaches only the power-on clamp, and only while
+       REF_OK is low.
+     - EN-edge bench with the well deep (pending).
+   * - 13
+     - The first edges after release at ff forward-bias a rising node's p+
+       into an n-well at VSS.
+     - serious
+     - Each clamp n-well is switched to the higher of its node and VSS.
+     - ``pump_block_forward``, ``system_forward``.
+   * - 14
+     - A fixed BOOST offset current is larger than the sense current at ss,
+       0 C, and too small at ff.
+     - serious
+     - The offset is a width ratio of the sense stack's own devices: BOOST
+       takes half of each upper device out of the stack, which scales with
+       the stack current at every temperature.
+     - ``system`` (row ``settle``).
+   * - 15
+     - A code four steps from the PTAT balance drifts 8 mV more.
+     - serious
+     - Drift is shown at the nominal code and six codes either side.
+     - ``ref_block`` (printed ``drift_max_mv``, 16 to 24 mV); pending.
+   * - A
+     - The applied trim code has no defined value at power-on, and stepping
+       it from a random start breaks the 150 us start-up.
+     - serious
+     - For the control logic: asynchronous reset while EN or REF_OK is low,
+       TRIM loaded directly on release, only later changes stepped; its
+       bench starts with EN high and random flop states.
+     - ``control-logic`` (pending).
+   * - B
+     - A PTAT share per trim bit that cancels the step's slope also cancels
+       the step, so trimmed codes away from balance drift.
+     - serious
+     - The reference derives the 0.60 V level from a diode biased by the
+       geometric mean of core and replica currents; its steps are still
+       close to PTAT.
+     - ``ref_block`` drift at codes 8 and 20; ``trim_temp`` (pending).

@@ -1,0 +1,93 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what changed. Figures come from
+schematic runs on this machine with the kit under ``$PDK_ROOT``.
+
+Kit junction card in transient
+------------------------------
+
+The p-well to deep n-well card (``diode_pw2dn``) and the substrate to deep
+n-well card (``diode_ps2dn``) carry a series resistance that scales as
+1/area. At the well lump's 4.35e5 um2 the transient current came out as
+round-off: a 20 nA sink drove the lump to -7.8 V within nanoseconds, tens of
+mA appeared on VWELL, and a whole-circuit run stalled. Every instance now
+gives a token area and folds the bottom area into the perimeter at the
+card's own ratio (0.38 fF/um2 against 0.37 fF/um), which keeps the corner
+spread of the capacitance and slightly softens its bias dependence.
+
+Narrow pfets in the comparator's hysteresis mirror
+--------------------------------------------------
+
+A 0.42/16 pfet meant to carry 1/20 of the 2/4 bias unit carried about seven
+times that, because narrow pfets in this kit run stronger than their W/L
+says. The hysteresis came out near 30 mV instead of 4 mV. The mirror is now
+a series stack of 1 um wide long devices, and every mirror in the comparator
+repeats one unit instead of scaling width.
+
+Comparator recovery after a long decision
+-----------------------------------------
+
+With a current-mirror first stage, the stage output saturated at 0.85 V
+during a long pump burst and took 3 to 4 us to return to the trip point at
+2 mV of overdrive. The first stage now has diode loads with half-size
+cross-coupled devices (a gain of about 2 whose nodes never collapse), and
+the second stage is a pseudo-differential pair folded by a pfet mirror. The
+delay at 4 to 5 mV of overdrive fell to 0.6 to 0.8 us at tt, ss and ff, still
+above the 0.5 us budget; see the pending list.
+
+Clamp level shifter that did not flip
+-------------------------------------
+
+Two faults stopped the clamp from releasing. The cross-coupled nfets were
+as strong as the cascoded pull-up of the other side, and the pfet cascodes,
+biased at VDD/2, had less gate drive than the pfet threshold (about 0.9 V in
+this kit). The pfet cascodes now take a bias near 0.45 V (MIDP) and the nfet
+cascodes one near VDD/2 (MIDN), from one diode stack, and the cross-coupled
+nfets are long and narrow so the pull-up always wins.
+
+Well lifted during the VDD ramp
+-------------------------------
+
+Before VDD could turn on any gate, the well's junction to the array deep
+n-well lifted VWELL with VDD to 0.58 V. A short, wide nfet with its gate on
+the well (off at zero VGS once the well is below VSS) now carries the ramp
+current below 0.5 V at tt and ff.
+
+Release of the clamp at full VDD
+--------------------------------
+
+A power-on clamp gate driven to VDD could not be discharged by the level
+shifter's weak hold side at 1.62 V, and the clamp held the well against the
+pump for over 10 us. The power-on clamp is now a separate, smaller nfet whose
+gate reaches VDD only while REF_OK is low, and a wide nfet on the hold side
+releases it.
+
+Pump overshoot and floating wells
+---------------------------------
+
+With 2 um clamps the rising flying nodes reached +1.2 V. The clamps are now
+5 um (weak half) and 12 um (strong half). The transfer p-wells floated while
+their switches were off and were forward-biased by 0.58 V at ss on falling
+edges. A long, large-gate nfet from each p-well to VWELL now pulls the well
+down with its node. A forward bias of 0.45 to 0.56 V on the rising edge, from
+a node's p+ into its clamp n-well, remains; see the pending list.
+
+Array well lump and strobes
+---------------------------
+
+The array's well lump showed the junction card fault above and was mended
+the same way. Every strobe measure of the write-read check printed as a
+figure, so the strobes now write to /dev/null and only ``read_errors`` is
+printed; a failed strobe still counts as an error. The leakage bench needs
+the column subcircuit listed as a cell of its own.
+
+Bench mechanics
+---------------
+
+The stimulus include of the write-read pattern carried ``.save`` lines, and
+the first whole-circuit run kept only those nodes, so the device scan had no
+data; the generator now has ``--save-all``. An output step of 2 ns also set
+ngspice's largest internal step to 2 ns, which doubled the run time, and
+``.options interp`` with a larger internal step gave corrupt vectors in the
+whole-circuit run; the system deck now uses a 10 ns step without ``interp``.

@@ -1,0 +1,67 @@
+"""Device scan: netlist flattening, generated lines and log parsing."""
+
+import pytest
+
+from wwb import netlist, scan
+
+
+def test_flatten_names_and_nodes():
+    devices = netlist.flatten("tests/cases/scan_deck.sp")
+    names = {d.path: d for d in devices}
+    assert set(names) == {"x1.xp", "x1.xn", "x1.xj"}
+    assert names["x1.xn"].nodes == ("y", "a", "x1.w", "x1.w")
+    assert names["x1.xj"].nodes == ("x1.w", "0")
+
+
+def test_flatten_unknown_subckt_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("t\nX1 a b nokit_device\n.end\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(deck)
+
+
+def test_pairs_directions():
+    devices = netlist.flatten("tests/cases/scan_deck.sp")
+    found = scan.pairs(devices)
+    assert ("junction", "y", "x1.w") in found
+    assert ("forward", "x1.w", "y") in found
+    assert ("junction", "vdd", "y") in found
+    assert ("forward", "y", "vdd") in found
+    assert ("junction", "0", "x1.w") in found
+    assert ("oxide", "a", "y") in found and ("oxide", "y", "a") in found
+
+
+def test_control_lines_window():
+    devices = netlist.flatten("tests/cases/scan_deck.sp")
+    lines = scan.control_lines(devices, 9e-6)
+    assert lines[1] == "let scan_window = time ge 9.000000e-06"
+    forward = [line for line in lines if "scan_window +" in line]
+    assert forward and all("vecmax" in line for line in forward)
+
+
+LOG = """scan oxide a y 1.2
+scan oxide y a 1.9
+scan junction y x1.w 2.1
+scan junction vdd y 0.4
+scan forward x1.w y 0.05
+scan forward y vdd 0.31
+"""
+
+
+def test_parse_picks_largest_in_both_orders():
+    worst, count = scan.parse(LOG)
+    assert count == 6
+    assert worst["oxide"] == (1.9, "y", "a")
+    assert worst["forward"] == (0.31, "y", "vdd")
+    reordered = "\n".join(reversed(LOG.strip().splitlines()))
+    worst, _ = scan.parse(reordered)
+    assert worst["junction"] == (2.1, "y", "x1.w")
+
+
+def test_parse_garbled_and_missing_fail():
+    with pytest.raises(scan.ScanError):
+        scan.parse(LOG + "scan oxide a\n")
+    with pytest.raises(scan.ScanError):
+        scan.parse(LOG.replace("0.05", "nan"))
+    with pytest.raises(scan.ScanError):
+        scan.parse("scan oxide a y 1.0\n")

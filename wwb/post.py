@@ -1,0 +1,147 @@
+"""Figures of a bench run from the files its deck wrote."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wwb import measure, scan
+
+SYSTEM_NODES = ["well", "vdd", "vref", "ref_ok", "boost", "request", "tap"]
+REGULATED_NODES = ["well", "vdd", "request", "idd"]
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def print_figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def scan_figures(folder):
+    """Largest oxide, junction and forward-bias voltage from the run's log."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"{log} is missing")
+    worst, count = scan.parse(log.read_text(errors="replace"))
+    for kind, name in (("oxide", "oxide_max_v"), ("junction", "junction_max_v"),
+                       ("forward", "fwd_max_v")):
+        value, plus, minus = worst[kind]
+        print(f"note: {kind} worst {value:.4f} V from {plus} to {minus} over {count} pairs",
+              flush=True)
+        print_figure(name, value)
+
+
+def power_on(folder, name, start, stop):
+    """Settled depth, settle time, floor, reference start and ramp figures."""
+    time, v = measure.read_wrdata(folder / f"{name}.txt", SYSTEM_NODES)
+    t90 = measure.supply_reached(time, v["vdd"])
+    depth = -v["well"]
+    settled = measure.mean(time, depth, start, stop)
+    print_figure("depth_v", settled)
+    settle = measure.settle_time(time, depth, t90, settled, 0.05 * abs(settled), stop)
+    print_figure("settle_us", settle * 1e6)
+    print_figure("deepest_v", float(depth[time <= stop].max()))
+    vref = measure.mean(time, v["vref"], start, stop)
+    ref_start = measure.settle_time(time, v["vref"], t90, vref, 0.02 * abs(vref), stop)
+    print_figure("vref_v", vref)
+    print_figure("ref_start_us", ref_start * 1e6)
+    ramp_end = measure.supply_reached(time, v["vdd"], 0.999)
+    print_figure("ramp_well_max_v", float(v["well"][time <= ramp_end].max()))
+
+
+def regulated(folder, name, stops):
+    """Mean depth, ripple and supply current after the pump's stops."""
+    time, v = measure.read_wrdata(folder / f"{name}.txt", REGULATED_NODES)
+    level = 0.5 * float(v["vdd"][-1])
+    depth = -v["well"]
+    print_figure("depth_v", measure.regulated_mean(time, depth, v["request"], level, stops))
+    print_figure("pp_mv", 1e3 * measure.ripple(time, depth, v["request"], level, stops))
+    edges = measure.falling_edges(time, v["request"], level)
+    idd = -measure.mean(time, v["idd"], edges[0], edges[stops - 1])
+    print_figure("idd_ua", idd * 1e6)
+
+
+def first_stop(folder, name):
+    """Depth at which the loop first stops the pump."""
+    time, v = measure.read_wrdata(folder / f"{name}.txt", REGULATED_NODES)
+    level = 0.5 * float(v["vdd"][-1])
+    edges = measure.falling_edges(time, v["request"], level)
+    if len(edges) == 0:
+        raise measure.MeasureError("the pump never stopped")
+    index = int(np.searchsorted(time, edges[0]))
+    print_figure("depth_v", float(-v["well"][index]))
+
+
+def trim_table(folder, name, start, window, codes):
+    """Falling trip depth of every code, and the span and steps of the table."""
+    time, v = measure.read_wrdata(folder / f"{name}.txt", ["well", "vdd", "request", "vref"])
+    level = 0.5 * float(v["vdd"][-1])
+    depths = []
+    for code in range(codes):
+        begin = start + code * window
+        try:
+            trip = measure.crossing(time, v["request"], level, begin + 0.05 * window,
+                                    rising=False)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"code {code}: {error}") from error
+        if trip > begin + window:
+            raise measure.MeasureError(f"code {code}: no trip inside its window")
+        index = int(np.searchsorted(time, trip))
+        depths.append(float(-v["well"][index]))
+    print("note: trip depths " + " ".join(f"{d:.4f}" for d in depths), flush=True)
+    steps = measure.step_sizes(depths)
+    print_figure("shallowest_v", depths[0])
+    print_figure("deepest_v", depths[-1])
+    print_figure("step_max_mv", float(np.max(steps)) * 1e3)
+    print_figure("step_min_mv", float(np.min(steps)) * 1e3)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="kind", required=True)
+    one = sub.add_parser("power_on", help="a run from power-on")
+    one.add_argument("name", help="wrdata file stem")
+    one.add_argument("--window", nargs=2, type=float, required=True,
+                     metavar=("START", "STOP"), help="settled window in s")
+    one.add_argument("--scan", action="store_true", help="also read the device scan")
+    two = sub.add_parser("regulated", help="a run from a pre-charged well")
+    two.add_argument("name", help="wrdata file stem")
+    two.add_argument("--stops", type=int, default=2, help="pump stops to wait for")
+    two.add_argument("--scan", action="store_true", help="also read the device scan")
+    three = sub.add_parser("first_stop", help="the level of the first pump stop")
+    three.add_argument("name", help="wrdata file stem")
+    sub.add_parser("scan", help="only the device scan")
+    four = sub.add_parser("trim", help="the code table from trip levels")
+    four.add_argument("name", help="wrdata file stem")
+    four.add_argument("--start", type=float, default=100e-6, help="first window, s")
+    four.add_argument("--window", type=float, default=40e-6, help="window per code, s")
+    four.add_argument("--codes", type=int, default=32, help="number of codes")
+    args = parser.parse_args(argv)
+
+    try:
+        folder = run_folder()
+        if args.kind == "power_on":
+            power_on(folder, args.name, *args.window)
+        elif args.kind == "regulated":
+            regulated(folder, args.name, args.stops)
+        elif args.kind == "first_stop":
+            first_stop(folder, args.name)
+        elif args.kind == "trim":
+            trim_table(folder, args.name, args.start, args.window, args.codes)
+        if args.kind == "scan" or getattr(args, "scan", False):
+            scan_figures(folder)
+    except (measure.MeasureError, scan.ScanError) as error:
+        print(f"post: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
