@@ -1,4 +1,4 @@
-mismatch: generator at the nominal code, well pre-charged, level at the first pump stop
+mismatch: generator at the nominal code, well pre-charged, level of the first pump stop without boost
 
 * supplies
 VDD vdd 0 {vdd}
@@ -25,13 +25,13 @@ XDUT vdd 0 clk en tl th th th tl vwell wwb_top
 * 100 pF at 0.60 V depth and 1.80 V, the bottom area folded into the perimeter as in the array
 XWELL vwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98e5
 
-* well 20 mV shallow of the target, so the first decision pumps
-.ic v(vwell)=-0.58
+* well 100 mV shallow of the target, beyond the spread of the samples, so the first decision pumps
+.ic v(vwell)=-0.50
 
-.tran 10n 40u
+.tran 10n 60u
 .control
-save v(vwell) v(vdd) v(xdut.pump_req) i(vdd)
+save v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)
 run
-wrdata mismatch.txt v(vwell) v(vdd) v(xdut.pump_req) i(vdd)
+wrdata mismatch.txt v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)
 .endc
 .end

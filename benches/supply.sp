@@ -30,7 +30,7 @@ XARR vdd 0 vwell xarr_wwla xarr_wwlr xarr_rwla xarr_foota xarr_preb xarr_wea xar
 * well 20 mV shallow of the target, so the first decision pumps
 .ic v(vwell)=-0.58
 
-.tran 10n 400u
+.tran 10n 260u
 .control
 save v(vwell) v(vdd) v(xdut.pump_req) i(vdd)
 run

@@ -18,12 +18,15 @@ XB3N t3 tb3 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 XB4P t4 tb4 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XB4N t4 tb4 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reference, sense stack and comparator; BOOST low as in regulation
+* reference, sense stack and comparator; BOOST low and RUN high as in regulation
 VBST bst0 0 {vdd}
 XBSP boost bst0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBSN boost bst0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+VRUN run0 0 0
+XRUP run run0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRUN run run0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XREF vdd 0 t4 t3 t2 t1 t0 vref ibn ref_ok wwb_ref
-XSENSE vref vtap vwell boost vdd 0 wwb_sense
+XSENSE vref vtap vwell boost run vdd 0 wwb_sense
 XCOMP vtap ibn req vdd 0 wwb_comp
 
 * comparator load: one clock-gate input

@@ -1,15 +1,13 @@
 * wwb_clamp: well clamp and its cascoded negative level shifter
 
-.subckt wwb_clamp EN REF_OK VWELL VDD VSS
+.subckt wwb_clamp RUN REF_OK VWELL VDD VSS
 
 * clamp request
-* minimum logic, static inputs
-XPA CLAMP EN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPB CLAMP REF_OK VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNA CLAMP EN M0 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNB M0 REF_OK VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI RUN CLAMP VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNI RUN CLAMP VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* RUN comes from the clock gate: EN and REF_OK high and the start delay over, so the well
+* is released only when the pump may start
+* minimum inverter, static input
+XPI CLAMP RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNI CLAMP RUN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascode biases
 * one pfet diode over two nfet diodes, below 1 nA: MIDN sits near VDD/2 and at most 1.18 V, MIDP near 0.45 V

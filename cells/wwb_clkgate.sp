@@ -1,6 +1,6 @@
 * wwb_clkgate: per-edge pump clock gate and boost latch
 
-.subckt wwb_clkgate CLK EN REF_OK PUMP_REQ STEP BOOST VDD VSS
+.subckt wwb_clkgate CLK EN REF_OK PUMP_REQ STEP BOOST RUN VDD VSS
 
 * clock buffer
 X1 CLK CLKB VDD VSS wwb_clkgate_inv
@@ -10,8 +10,28 @@ X2 CLKB CLKI VDD VSS wwb_clkgate_inv
 X3 EN REF_OK ENOKB VDD VSS wwb_clkgate_nand2
 X4 ENOKB ENOK VDD VSS wwb_clkgate_inv
 
+* start delay
+* REF_OK rises before VREF has settled, so the pump waits about 15 clock cycles after it.
+* Each low clock phase shares a 17 fF charge from VDD into 0.33 pF, so the count is set by
+* the capacitor ratio, and the delay node is emptied while EN or REF_OK is low.
+XDP CS CLKB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+X24 CS DLY CLKB CLKI VDD VSS wwb_clkgate_tg
+* 2 um square MIM, 9 fF, with about 8 fF of switch diffusion
+XCS CS VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* 12.7 um square MIM, 0.33 pF
+XCB DLY VSS sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+* reset of both plates, minimum devices
+XDR1 CS ENOKB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDR2 DLY ENOKB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long channels limit the crowbar current while the delay node climbs through the threshold
+XDI1 WAITB DLY VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDI2 WAITB DLY VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+X25 WAITB WAITED VDD VSS wwb_clkgate_inv
+X26 ENOK WAITED RUNB VDD VSS wwb_clkgate_nand2
+X27 RUNB RUN VDD VSS wwb_clkgate_inv
+
 * decision
-X5 ENOK PUMP_REQ GOB VDD VSS wwb_clkgate_nand2
+X5 RUN PUMP_REQ GOB VDD VSS wwb_clkgate_nand2
 X6 GOB GO VDD VSS wwb_clkgate_inv
 
 * next state, toggled when GO
@@ -30,14 +50,14 @@ X13 QN Q VDD VSS wwb_clkgate_inv
 X14 Q QB VDD VSS wwb_clkgate_inv
 X15 QB STEP VDD VSS wwb_clkgate_inv
 
-* arm once the comparator asks for charge after enable
+* arm once the comparator asks for charge after the start delay
 X16 GOB ARMEDB ARMED VDD VSS wwb_clkgate_nand2
-X17 ENOK ARMED ARMEDB VDD VSS wwb_clkgate_nand2
+X17 RUN ARMED ARMEDB VDD VSS wwb_clkgate_nand2
 
-* boost from enable until the first stop
+* boost from enable until the first stop after the start delay
 X18 PUMP_REQ PRB VDD VSS wwb_clkgate_inv
-X19 ENOK ARMED PRB CLRB VDD VSS wwb_clkgate_nand3
-X20 ENOK BOOSTB BOOSTI VDD VSS wwb_clkgate_nand2
+X19 RUN ARMED PRB CLRB VDD VSS wwb_clkgate_nand3
+X20 RUN BOOSTB BOOSTI VDD VSS wwb_clkgate_nand2
 X21 CLRB BOOSTI BOOSTB VDD VSS wwb_clkgate_nand2
 X22 BOOSTI BOOSTN VDD VSS wwb_clkgate_inv
 X23 BOOSTN BOOST VDD VSS wwb_clkgate_inv

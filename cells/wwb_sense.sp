@@ -1,11 +1,21 @@
 * wwb_sense: diode-stack divider between VREF and the well
 
-.subckt wwb_sense VREF VTAP VWELL BOOST VDD VSS
+.subckt wwb_sense VREF VTAP VWELL BOOST RUN VDD VSS
 
 * boost select
 * minimum inverter, static input
 XPI BOOSTB BOOST VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNI BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* tap reset
+* While the pump may not run, the tap is held at VSS. At power-on the VDD ramp and the well's
+* lift couple a few hundred mV into the tap, which the stack's picoamp currents can't remove
+* before the pump starts; from VSS the tap can only err toward a stop, so the first pump-down
+* follows the stack's own restoring current and can't overshoot the target.
+XPR RSTN RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR RSTN RUN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long channel: off at zero VGS with pA of leakage, strong enough to empty the tap in ns
+XTR VTAP RSTN VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * upper device, VREF to N1, own p-well at N1 in a deep n-well at VDD
 * six 1.5/1 units: about 3 nA at 0.30 V, 9 um2 a unit against a 6 mV tap error budget
@@ -49,11 +59,12 @@ XL24 N2 N2 VWELL VWELL sky130_fd_pr__nfet_01v8 l=1 w=1.5 ad=0.435 as=0.435 pd=3.
 XL25 N2 N2 VWELL VWELL sky130_fd_pr__nfet_01v8 l=1 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XL26 N2 N2 VWELL VWELL sky130_fd_pr__nfet_01v8 l=1 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* matched divider
-* 0.1 pF a side: the tap follows fast well steps at about 0.4 against the comparator's input, and
-* a pump-down couples little into VREF, whose source runs on nanoamps
+* divider capacitors
+* 0.1 pF over the tap and 0.15 pF under it: the extra 50 fF stands for the comparator's input,
+* so the tap follows fast well steps at half, as the stack does; small, so a pump-down couples
+* little into VREF, whose source runs on nanoamps
 XCU VREF VTAP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCD VTAP VWELL sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCD VTAP VWELL sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * p-well junctions, 14 by 8 um wells
 * the kit card's series resistance goes as 1/area and breaks the transient, so the bottom area is folded into the perimeter

@@ -6,16 +6,16 @@
 XREF VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBN REF_OK wwb_ref
 
 * sense divider and comparator
-XSENSE VREF VTAP VWELL BOOST VDD VSS wwb_sense
+XSENSE VREF VTAP VWELL BOOST RUN VDD VSS wwb_sense
 XCOMP VTAP IBN PUMP_REQ VDD VSS wwb_comp
 
 * clock gate, phases and pump
-XGATE CLK EN REF_OK PUMP_REQ STEP BOOST VDD VSS wwb_clkgate
+XGATE CLK EN REF_OK PUMP_REQ STEP BOOST RUN VDD VSS wwb_clkgate
 XNONOV STEP BOOST PH1W PH2W PH1S PH2S VDD VSS wwb_nonov
 XPUMP PH1W PH2W PH1S PH2S VWELL VSS wwb_pump
 
 * well clamp
-XCLAMP EN REF_OK VWELL VDD VSS wwb_clamp
+XCLAMP RUN REF_OK VWELL VDD VSS wwb_clamp
 
 * estimated wire loads
 * 0.1 fF/um of metal 1 or 2 over the planned routing lengths
@@ -24,6 +24,7 @@ CWVTAP VTAP VSS 2f
 CWIBN IBN VSS 5f
 CWREQ PUMP_REQ VSS 5f
 CWOK REF_OK VSS 8f
+CWRUN RUN VSS 8f
 CWSTEP STEP VSS 3f
 CWBST BOOST VSS 8f
 CWP1W PH1W VSS 10f

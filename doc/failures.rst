@@ -82,6 +82,42 @@ figure, so the strobes now write to /dev/null and only ``read_errors`` is
 printed; a failed strobe still counts as an error. The leakage bench needs
 the column subcircuit listed as a cell of its own.
 
+Regulation overshoot after power-on
+-----------------------------------
+
+In the first whole-circuit run the well settled at a depth of 0.69 V with VREF
+at 0.63 V. REF_OK rose 7 us after the start of the VDD ramp, while VREF was
+still at 0.3 V, and the pump started against a sense tap that the VDD ramp
+and the well's lift had left 0.2 to 0.3 V above its DC value; the stack's
+diodes carry picoamps at that VREF and could not restore it. The 0.3 pF
+divider also coupled the pump-down into VREF and dragged it down by 0.25 V.
+A start delay of about 40 clock cycles in the clock gate alone did not help
+(depth 0.69 V): the stale tap charge outlived it. The tap is now held at VSS
+while the pump may not run, so its first error is toward a stop, the divider
+is 0.1 pF over the tap and 0.15 pF under it so that the comparator's input
+capacitance no longer pulls the divider's ratio below one half, and the start
+delay is about 15 cycles.
+
+Ripple counter for the start delay
+----------------------------------
+
+The first start delay was a six-stage ripple counter of transmission-gate
+toggle flops. It counted wrongly: the two clock phases of each stage overlap
+for a gate delay at every edge, more on the slow edge of a ripple stage, and
+the flop's loop raced through both latches in that overlap. Buffering the
+toggle input and sharpening each stage's clock helped but left double counts.
+The delay is now a switched-capacitor staircase: each low clock phase shares
+about 17 fF from VDD into 1 pF, and an inverter trips after about 40 cycles,
+a count set by the capacitor ratio.
+
+Well floating during the start delay
+------------------------------------
+
+With the clamp still released by EN and REF_OK, the well floated for the
+length of the start delay and the run stopped with a time step too small at
+a sense node. The clamp now takes the clock gate's RUN, which rises only when
+the pump may start, while its power-on clamp still follows REF_OK.
+
 Bench mechanics
 ---------------
 

@@ -69,14 +69,15 @@ def regulated(folder, name, stops):
 
 
 def first_stop(folder, name):
-    """Depth at which the loop first stops the pump."""
-    time, v = measure.read_wrdata(folder / f"{name}.txt", REGULATED_NODES)
+    """Depth at which the loop first stops the pump with BOOST low."""
+    time, v = measure.read_wrdata(folder / f"{name}.txt", ["well", "vdd", "request", "boost"])
     level = 0.5 * float(v["vdd"][-1])
-    edges = measure.falling_edges(time, v["request"], level)
-    if len(edges) == 0:
-        raise measure.MeasureError("the pump never stopped")
-    index = int(np.searchsorted(time, edges[0]))
-    print_figure("depth_v", float(-v["well"][index]))
+    for edge in measure.falling_edges(time, v["request"], level):
+        index = int(np.searchsorted(time, edge))
+        if v["boost"][index] < level:
+            print_figure("depth_v", float(-v["well"][index]))
+            return
+    raise measure.MeasureError("the pump never stopped with BOOST low")
 
 
 def trim_table(folder, name, start, window, codes):
