@@ -28,7 +28,7 @@ XWELL vwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98
 * well 100 mV shallow of the target, beyond the spread of the samples, so the first decision pumps
 .ic v(vwell)=-0.50
 
-.tran 10n 60u
+.tran 10n 100u
 .control
 save v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)
 run

@@ -33,7 +33,7 @@ XCOMP vtap ibn req vdd 0 wwb_comp
 XLP reqb req vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLN reqb req 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-.tran 20n 790u
+.tran 100n 790u
 .control
 save v(vwell) v(vdd) v(req) v(vref)
 run

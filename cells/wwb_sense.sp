@@ -10,8 +10,8 @@ XNI BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 p
 * tap reset
 * While the pump may not run, the tap is held at VSS. At power-on the VDD ramp and the well's
 * lift couple a few hundred mV into the tap, which the stack's picoamp currents can't remove
-* before the pump starts; from VSS the tap can only err toward a stop, so the first pump-down
-* follows the stack's own restoring current and can't overshoot the target.
+* before the pump starts. From VSS the tap errs toward a stop, so the first pump-down follows
+* the stack's own restoring current instead of overshooting the target.
 XPR RSTN RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNR RSTN RUN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * long channel: off at zero VGS with pA of leakage, strong enough to empty the tap in ns

@@ -38,6 +38,20 @@ def scan_figures(folder):
         print_figure(name, value)
 
 
+def settled_or_bound(label, time, value, start, final, tolerance, stop):
+    """Settle time, or the whole run as a lower bound when the waveform never settled.
+
+    The mean of the settled window is then no final value, so the bound is printed
+    with a note and fails any row that it is held to.
+    """
+    try:
+        return measure.settle_time(time, value, start, final, tolerance, stop)
+    except measure.MeasureError:
+        print(f"note: {label} is still outside its band at {stop * 1e6:.0f} us; "
+              "its settle time is printed as a lower bound", flush=True)
+        return stop - start
+
+
 def power_on(folder, name, start, stop):
     """Settled depth, settle time, floor, reference start and ramp figures."""
     time, v = measure.read_wrdata(folder / f"{name}.txt", SYSTEM_NODES)
@@ -45,13 +59,13 @@ def power_on(folder, name, start, stop):
     depth = -v["well"]
     settled = measure.mean(time, depth, start, stop)
     print_figure("depth_v", settled)
-    settle = measure.settle_time(time, depth, t90, settled, 0.05 * abs(settled), stop)
-    print_figure("settle_us", settle * 1e6)
+    print_figure("settle_us", 1e6 * settled_or_bound(
+        "well", time, depth, t90, settled, 0.05 * abs(settled), stop))
     print_figure("deepest_v", float(depth[time <= stop].max()))
     vref = measure.mean(time, v["vref"], start, stop)
-    ref_start = measure.settle_time(time, v["vref"], t90, vref, 0.02 * abs(vref), stop)
     print_figure("vref_v", vref)
-    print_figure("ref_start_us", ref_start * 1e6)
+    print_figure("ref_start_us", 1e6 * settled_or_bound(
+        "VREF", time, v["vref"], t90, vref, 0.02 * abs(vref), stop))
     ramp_end = measure.supply_reached(time, v["vdd"], 0.999)
     print_figure("ramp_well_max_v", float(v["well"][time <= ramp_end].max()))
 

@@ -12,15 +12,26 @@ This is the first transistor-level cut. Every analog block is a hand-written SPI
 
 ## Results
 
-Each figure names the `signoff sim` run that made it (configuration `signoff/wetwell.toml`, corner tt unless named). Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+All figures come from the schematic, in the run `signoff run signoff/wetwell.toml` of this version on this machine (corners tt, ss, ff, sf and fs of `signoff/wetwell.limits.toml`). Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Bench |
 |---|---|---|---|
-| main_tt: settled depth from power-on | 0.57 to 0.63 V | see `signoff/pending` | system, tt, schematic |
-| main: read errors after power-on | 0 | 0 | system, tt, schematic |
-| ripple with 50 nA added | at most 30 mV | 6.9 mV | ripple, tt, schematic |
-| pump-down of the pump alone to 0.57 V | | 27 us | pump_block, tt, schematic |
-| array read errors at -0.45, -0.60, -0.75 V | 0 | 0, 0, 0 | array_block, tt, schematic |
+| main_tt: settled depth from power-on at tt | 0.57 to 0.63 V | 0.622 V, met | system |
+| main: read errors after power-on | 0 | 0 at every corner | system |
+| settle: to within 5% from VDD at 90% | at most 150 us | 110 us tt, 52 us ff, over 171 us ss (pending) | system |
+| floor: deepest excursion | at most 0.80 V | 0.625 V tt, 0.368 V ss, 0.596 V ff | system |
+| ref_start | at most 50 us | 89 us tt, 43 us ff, over 171 us ss (pending) | system |
+| supply current in regulation at tt | at most 1.0 uA | 0.289 uA, met | supply |
+| ripple with 50 nA added | at most 30 mV | 6.5 mV tt, 9.8 mV ff, no second stop at ss (pending) | ripple |
+| sigma before trim, tt | at most 20 mV | 25 mV over 29 samples (pending) | mismatch |
+| trim span and step | 0.45 and 0.75 V, steps of 20 mV | 0.435 to 0.908 V with a 96 mV step at ff (pending) | trim |
+| leakage_cut (stretch) at ff | at least 3 | 1.87 | leakage |
+| forward bias once VDD is above 90% (project row) | at most 0.3 V | 0.48 to 0.56 V (pending) | system |
+| well during the VDD ramp (project row) | at most 0.5 V | 0.485 V tt, 0.531 V ss (pending) | system |
+| pump alone: oxide, junction | 1.98 V, 2.8 V | 1.47 V, 1.47 V | pump_block |
+| array alone at -0.45, -0.60, -0.75 V | 0 errors | 0 at every corner | array_block |
+
+The rows of the extremes and trimtemp benches, the model, the control logic and its flow have no bench yet and stand in `signoff/pending`.
 
 ## Ports
 
@@ -37,7 +48,7 @@ The subcircuit is `wwb_top VDD VSS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VWELL` i
 
 ## Operation
 
-During power-on the clamp holds the well at VSS, first through a ramp diode and then through a power-on clamp whose gate follows VDD while REF_OK is low. When REF_OK and EN are both high the clamp releases, and BOOST runs both pump halves until the comparator first stops them. While BOOST is high half of each upper sense device leaves the stack, which moves the trip about 55 mV shallow, so the strong half stops short of the target and the weak half (0.25 pF per phase) finishes. In regulation the clock gate decides before each CLK edge, rising and falling, whether that edge may advance the pump by one phase. EN low stops the pump and clamps the well back to VSS.
+During power-on the clamp holds the well at VSS, first through a ramp diode and then through a power-on clamp whose gate follows VDD while REF_OK is low. When REF_OK and EN are both high, the clock gate waits about 15 clock cycles for VREF to settle, while the sense tap is held at VSS. Then the clamp releases and BOOST runs both pump halves until the comparator first stops them. While BOOST is high half of each upper sense device leaves the stack, which moves the trip about 55 mV shallow, so the strong half stops short of the target and the weak half (0.25 pF per phase) finishes. In regulation the clock gate decides before each CLK edge, rising and falling, whether that edge may advance the pump by one phase. EN low stops the pump and clamps the well back to VSS.
 
 ## Using it
 
@@ -56,17 +67,19 @@ make test    # what CI runs: the pytest suite, signoff run signoff/wetwell.toml,
 
 Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corners of `signoff/wetwell.limits.toml`, with a Python measurement in `wwb/post.py` where the deck can't measure itself. CPU times are for one run at tt on this machine.
 
-| Bench | What it runs | CPU time |
+| Bench | What it runs | CPU time at tt |
 |---|---|---|
-| system | power-on from VDD = 0 with the array, code 14, then the write-read pattern at 180 us; device scan of every junction and gate oxide | about 9 min |
-| trim | trip level of every code through reference, sense stack and comparator, the well ramped across each code's trip | about 7 min |
-| supply | regulation with the array idle, well pre-charged | about 15 min |
-| ripple | regulation with 50 nA added to the well, generator and well lump | about 3 min |
-| mismatch | level of the first pump stop without BOOST, 30 fixed seeds | about 30 s a sample |
-| leakage | one array column with the well forced to 0 and -0.60 V | about 2 s |
-| ref_block | reference alone: start-up, every code, 0, 27 and 70 C | about 100 s |
-| pump_block | pump alone: pump-down, weak step, device scan | about 4 s |
-| array_block | array alone at forced well levels: pattern and standby current | about 35 s |
+| system | power-on from VDD = 0 with the array, code 14, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 13 min |
+| trim | trip level of every code through reference, sense stack and comparator, the well ramped across each code's trip | over 30 min with a 20 ns step (timed out); the step is now 100 ns and not yet timed |
+| supply | regulation with the array idle, well pre-charged | 13 min |
+| ripple | regulation with 50 nA added to the well, generator and well lump | 3 min |
+| mismatch | level of the first pump stop without BOOST, 30 fixed seeds | 34 s a sample with a 60 us run |
+| leakage | one array column with the well forced to 0 and -0.60 V | 2 s |
+| ref_block | reference alone: start-up, every code, 0, 27 and 70 C | 100 s |
+| pump_block | pump alone: pump-down, weak step, device scan | 5 s |
+| array_block | array alone at forced well levels: pattern and standby current | 35 s |
+
+The whole `signoff run` took 30 minutes of wall time and 194 CPU-minutes on 8 cores in the run above.
 
 The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-line pulses. It writes the accessed cell to 0 with the row in checkerboard, writes the other 15 column cells to 1, reads 0, writes the accessed cell to 1, writes the other column cells to 0, and reads 1. It then strobes the storage nodes of the 30 other simulated cells. Any wrong read or flipped bit counts as one error.
 
