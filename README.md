@@ -12,7 +12,7 @@ This is the first transistor-level cut. Every analog block is a hand-written SPI
 
 ## Results
 
-All figures come from the schematic, in the run `signoff run signoff/wetwell.toml` of this version on this machine (corners tt, ss, ff, sf and fs of `signoff/wetwell.limits.toml`). Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints.
+All figures come from the schematic, in the `signoff run signoff/wetwell.toml` of `.ci/run` on a clean clone of this version on this machine (corners tt, ss, ff, sf and fs of `signoff/wetwell.limits.toml`). Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
@@ -24,7 +24,7 @@ All figures come from the schematic, in the run `signoff run signoff/wetwell.tom
 | supply current in regulation at tt | at most 1.0 uA | 0.289 uA, met | supply |
 | ripple with 50 nA added | at most 30 mV | 6.5 mV tt, 9.8 mV ff, no second stop at ss (pending) | ripple |
 | sigma before trim, tt | at most 20 mV | 25 mV over 29 samples (pending) | mismatch |
-| trim span and step | 0.45 and 0.75 V, steps of 20 mV | 0.435 to 0.908 V with a 96 mV step at ff (pending) | trim |
+| trim span and step | 0.45 and 0.75 V, steps of 20 mV | 0.435 to 0.908 V with a 96 mV step at ff, no value at tt and ss (pending) | trim |
 | leakage_cut (stretch) at ff | at least 3 | 1.87 | leakage |
 | forward bias once VDD is above 90% (project row) | at most 0.3 V | 0.48 to 0.56 V (pending) | system |
 | well during the VDD ramp (project row) | at most 0.5 V | 0.485 V tt, 0.531 V ss (pending) | system |
@@ -70,16 +70,16 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 | Bench | What it runs | CPU time at tt |
 |---|---|---|
 | system | power-on from VDD = 0 with the array, code 14, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 13 min |
-| trim | trip level of every code through reference, sense stack and comparator, the well ramped across each code's trip | over 30 min with a 20 ns step (timed out); the step is now 100 ns and not yet timed |
+| trim | trip level of every code through reference, sense stack and comparator, the well ramped across each code's trip | under 11 min |
 | supply | regulation with the array idle, well pre-charged | 13 min |
 | ripple | regulation with 50 nA added to the well, generator and well lump | 3 min |
-| mismatch | level of the first pump stop without BOOST, 30 fixed seeds | 34 s a sample with a 60 us run |
+| mismatch | level of the first pump stop without BOOST, 30 fixed seeds | about 1 min a sample |
 | leakage | one array column with the well forced to 0 and -0.60 V | 2 s |
 | ref_block | reference alone: start-up, every code, 0, 27 and 70 C | 100 s |
 | pump_block | pump alone: pump-down, weak step, device scan | 5 s |
 | array_block | array alone at forced well levels: pattern and standby current | 35 s |
 
-The whole `signoff run` took 30 minutes of wall time and 194 CPU-minutes on 8 cores in the run above.
+`.ci/run` on a clean clone took 24 minutes of wall time and 140 CPU-minutes on 8 cores, and its `signoff run` gave the figures above.
 
 The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-line pulses. It writes the accessed cell to 0 with the row in checkerboard, writes the other 15 column cells to 1, reads 0, writes the accessed cell to 1, writes the other column cells to 0, and reads 1. It then strobes the storage nodes of the 30 other simulated cells. Any wrong read or flipped bit counts as one error.
 
