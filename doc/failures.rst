@@ -127,3 +127,26 @@ data; the generator now has ``--save-all``. An output step of 2 ns also set
 ngspice's largest internal step to 2 ns, which doubled the run time, and
 ``.options interp`` with a larger internal step gave corrupt vectors in the
 whole-circuit run; the system deck now uses a 10 ns step without ``interp``.
+
+Trim bench time-out
+-------------------
+
+With a 20 ns output step the trim bench's 790 us run was held to 20 ns internal
+steps and did not finish within its 30 minutes at tt. The output step is now
+100 ns, and the bench finished in under 11 minutes in the clean-clone CI run.
+
+Mismatch pre-charge
+-------------------
+
+Pre-charged to -0.58 V, three of 30 samples were already deeper than their own
+trip, so the pump never ran and the sample gave no figure. The well now starts
+at -0.50 V, and the figure is the first pump stop with BOOST low, because a
+sample's first stop can be the BOOST stop 55 mV shallow of its level.
+
+Lost figures of an unsettled run
+--------------------------------
+
+When the well had not settled by the end of a power-on run, the measurement
+stopped at the settle time and the run gave no figure at all, read errors
+included. The settle and start-up times are now printed as a lower bound, the
+whole run, with a note, which fails their rows and keeps the other figures.
