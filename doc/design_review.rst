@@ -6,7 +6,9 @@ architecture. A second reading of the fixed plan found two more cases. The
 table gives each finding's failing case, its severity, what the design does
 about it, and the bench or test that covers it. A bench named here is a
 [[bench]] of ``signoff/wetwell.toml``; where it is not built yet, the case
-stands on ``signoff/pending``.
+stands on ``signoff/pending``. The figures of the failing cases are the
+reviews' hand calculations, not simulations. The drift of 16 to 24 mV comes
+from the schematic ``ref_block`` bench at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1

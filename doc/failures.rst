@@ -1,8 +1,23 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, and what changed. Figures come from
-schematic runs on this machine with the kit under ``$PDK_ROOT``.
+Each entry gives what failed, why, and what changed. Every figure comes from
+a schematic run on this machine with the kit under ``$PDK_ROOT``, in these runs:
+
+* kit junction card: a standalone deck of the card alone, and the array's and
+  pump's block benches (``array_block``, ``pump_block``);
+* comparator and narrow pfets: development decks of ``wwb_comp`` alone, with a
+  20 nA bias stand-in and a driven tap, run with ``signoff sim`` at tt, ss and
+  ff; these decks are not kept in the project;
+* clamp and ramp: a development deck of ``wwb_clamp`` with the well lump and a
+  current stand-in for the pump, at tt, ss and ff, not kept either;
+* pump: ``pump_block`` at tt, ss and ff;
+* start delay: a development deck of ``wwb_clkgate`` and ``wwb_nonov`` at tt,
+  not kept;
+* overshoot, floating well and unsettled runs: ``system`` at tt, and at ss and sf
+  in the whole ``signoff run``;
+* trim time-out and mismatch pre-charge: ``trim`` and ``mismatch`` in the whole
+  ``signoff run`` and in the clean-clone CI run.
 
 Kit junction card in transient
 ------------------------------
