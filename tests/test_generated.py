@@ -15,7 +15,6 @@ GENERATED = [
     "array/pattern_t5_check.inc",
     "array/pattern_t5_check_045.inc",
     "array/pattern_t5_check_075.inc",
-    "benches/trim_stim.inc",
 ]
 
 

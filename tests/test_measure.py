@@ -75,12 +75,6 @@ def test_regulated_mean_of_sawtooth():
     assert measure.regulated_mean(time, well, request, 0.9) == pytest.approx(0.60, abs=1e-4)
 
 
-def test_trip_level_on_falling_request():
-    sweep = np.linspace(0.3, 0.9, 601)
-    request = np.where(sweep < 0.612, 1.8, 0.0)
-    assert measure.trip_level(sweep, request, 0.9) == pytest.approx(0.612, abs=1e-3)
-
-
 def test_step_sizes_signs_and_garbage():
     assert list(measure.step_sizes([0.40, 0.42, 0.45])) == pytest.approx([0.02, 0.03])
     assert list(measure.step_sizes([0.45, 0.42])) == pytest.approx([-0.03])

@@ -111,11 +111,6 @@ def regulated_mean(time, well, request, level, stops=2):
     return mean(time, well, edges[0], edges[stops - 1])
 
 
-def trip_level(sweep, request, level):
-    """Sweep value at which the request first falls through the level."""
-    return crossing(np.asarray(sweep), np.asarray(request), level, rising=False)
-
-
 def step_sizes(levels):
     """Differences between adjacent codes' levels."""
     levels = np.asarray(levels, dtype=float)

@@ -94,30 +94,6 @@ def first_stop(folder, name):
     raise measure.MeasureError("the pump never stopped with BOOST low")
 
 
-def trim_table(folder, name, start, window, codes):
-    """Falling trip depth of every code, and the span and steps of the table."""
-    time, v = measure.read_wrdata(folder / f"{name}.txt", ["well", "vdd", "request", "vref"])
-    level = 0.5 * float(v["vdd"][-1])
-    depths = []
-    for code in range(codes):
-        begin = start + code * window
-        try:
-            trip = measure.crossing(time, v["request"], level, begin + 0.05 * window,
-                                    rising=False)
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"code {code}: {error}") from error
-        if trip > begin + window:
-            raise measure.MeasureError(f"code {code}: no trip inside its window")
-        index = int(np.searchsorted(time, trip))
-        depths.append(float(-v["well"][index]))
-    print("note: trip depths " + " ".join(f"{d:.4f}" for d in depths), flush=True)
-    steps = measure.step_sizes(depths)
-    print_figure("shallowest_v", depths[0])
-    print_figure("deepest_v", depths[-1])
-    print_figure("step_max_mv", float(np.max(steps)) * 1e3)
-    print_figure("step_min_mv", float(np.min(steps)) * 1e3)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="kind", required=True)
@@ -133,11 +109,6 @@ def main(argv=None):
     three = sub.add_parser("first_stop", help="the level of the first pump stop")
     three.add_argument("name", help="wrdata file stem")
     sub.add_parser("scan", help="only the device scan")
-    four = sub.add_parser("trim", help="the code table from trip levels")
-    four.add_argument("name", help="wrdata file stem")
-    four.add_argument("--start", type=float, default=100e-6, help="first window, s")
-    four.add_argument("--window", type=float, default=40e-6, help="window per code, s")
-    four.add_argument("--codes", type=int, default=32, help="number of codes")
     args = parser.parse_args(argv)
 
     try:
@@ -148,8 +119,6 @@ def main(argv=None):
             regulated(folder, args.name, args.stops)
         elif args.kind == "first_stop":
             first_stop(folder, args.name)
-        elif args.kind == "trim":
-            trim_table(folder, args.name, args.start, args.window, args.codes)
         if args.kind == "scan" or getattr(args, "scan", False):
             scan_figures(folder)
     except (measure.MeasureError, scan.ScanError) as error:
