@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wetwell.toml
 
-SCANS := build/scan/system.inc build/scan/pump_block.inc
+SCANS := build/scan/system.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
 .PHONY: all gen sim test pytest signoff pending clean
@@ -17,6 +17,13 @@ build/scan/system.inc: benches/system.sp $(wildcard cells/*.sp array/*.sp) $(PAT
 
 build/scan/pump_block.inc: benches/pump_block.sp cells/wwb_pump.sp wwb/scan.py wwb/netlist.py
 	$(PYTHON) -m wwb.scan benches/pump_block.sp --out $@ --under xdut
+
+build/scan/en_edge.inc: benches/en_edge.sp $(wildcard cells/*.sp) wwb/scan.py wwb/netlist.py
+	$(PYTHON) -m wwb.scan benches/en_edge.sp --out $@ --under xdut --forward-from 1e-6
+
+# save lines for the nodes that the scan reads, so the bench keeps no other vector
+build/scan/en_edge.save.inc: build/scan/en_edge.inc
+	grep -o 'v([^)]*)' $< | sort -u | xargs -n 12 echo save > $@
 
 gen: $(SCANS)
 
