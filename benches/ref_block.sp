@@ -6,7 +6,7 @@ Vsupply vdd 0 pwl(0 0 10u {vdd})
 Vdrive vdrv 0 pwl(0 0 10u {vdd})
 
 * trim drivers: each source holds the inverse of its bit and feeds a kit inverter
-* schedule: code 14 (the 0.60 V code) from power-on, codes 8 and 20, then codes 0 to 31
+* schedule: code 14 from power-on, codes 8 and 20, then codes 0 to 31
 Vtrim0 trim_in0 0 pwl(0 {vdd} 2400u {vdd} 2400.1u 0 3360u 0 3360.1u {vdd} 4130u {vdd} 4130.1u 0 4750u 0 4750.1u {vdd} 5250u {vdd} 5250.1u 0 5650u 0 5650.1u {vdd} 5970u {vdd} 5970.1u 0 6230u 0 6230.1u {vdd} 6440u {vdd} 6440.1u 0 6610u 0 6610.1u {vdd} 6740u {vdd} 6740.1u 0 6850u 0 6850.1u {vdd} 6940u {vdd} 6940.1u 0 7020u 0 7020.1u {vdd} 7100u {vdd} 7100.1u 0 7180u 0 7180.1u {vdd} 7260u {vdd} 7260.1u 0 7340u 0 7340.1u {vdd} 7420u {vdd} 7420.1u 0 7500u 0 7500.1u {vdd} 7580u {vdd} 7580.1u 0 7660u 0 7660.1u {vdd} 7740u {vdd} 7740.1u 0 7820u 0 7820.1u {vdd} 7900u {vdd} 7900.1u 0 7980u 0 7980.1u {vdd} 8060u {vdd} 8060.1u 0 8140u 0 8140.1u {vdd} 8220u {vdd} 8220.1u 0 8300u 0 8300.1u {vdd} 8380u {vdd} 8380.1u 0)
 Xdrive0_p trim0 trim_in0 vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdrive0_n trim0 trim_in0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -10,7 +10,7 @@ VCK ck0 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 XCKP clk ck0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCKN clk ck0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* EN high from power-on, code 14, the 0.60 V code at typical (TRIM3 to TRIM1 high)
+* EN high from power-on, code 13, the 0.60 V code at typical (TRIM3, TRIM2 and TRIM0 high)
 VEN en0 0 0
 XENP en en0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XENN en en0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -23,7 +23,7 @@ XTLN tl tlo 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 
 * generator and its load
 .include cells/wwb_top.sp
-XDUT vdd 0 clk en tl th th th tl vwell wwb_top
+XDUT vdd 0 clk en tl th th tl th vwell wwb_top
 XARR vdd 0 vwell xarr_wwla xarr_wwlr xarr_rwla xarr_foota xarr_preb xarr_wea xarr_da
 + xarr_wer xarr_de xarr_do xarr_rda wwb_array
 

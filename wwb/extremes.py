@@ -121,6 +121,47 @@ def worst_of(runs, kind):
     return max(((worst[kind], name) for name, worst in runs), key=lambda item: item[0][0])
 
 
+def report(power, power_folder, step, step_folder, deep_level):
+    """Figures of the power-on run at the deep code and of the step run."""
+    # power-on at the deep code
+    (errors_deep,) = spice.require(power, "errors_deep")
+    time, v = measure.read_wrdata(power_folder / "power_on_deep.txt", NODES)
+    depth = -v["well"]
+    spice.print_figure("errors_deep", errors_deep)
+    spice.print_figure("deep_settled_v", measure.mean(time, depth, POWER_ON_WINDOW,
+                                                      POWER_ON_PATTERN))
+    spice.print_figure("deep_pattern_start_v", float(np.interp(POWER_ON_PATTERN, time, depth)))
+    spice.print_figure("deep_floor_v", float(depth.max()))
+    ramp_end = measure.supply_reached(time, v["vdd"], 0.999)
+    spice.print_figure("ramp_well_max_v", float(v["well"][time <= ramp_end].max()))
+
+    # shallow code, then the step
+    (errors_shallow,) = spice.require(step, "errors_shallow")
+    time, v = measure.read_wrdata(step_folder / "step_shallow_deep.txt", NODES)
+    depth = -v["well"]
+    spice.print_figure("errors_shallow", errors_shallow)
+    spice.print_figure("shallow_pattern_start_v", float(np.interp(STEP_PATTERN, time, depth)))
+    after = time >= STEP_TIME
+    spice.print_figure("step_deepest_v", float(depth[after].max()))
+    spice.print_figure("step_end_v", float(depth[-1]))
+    if abs(depth[-1] - deep_level) > 0.05 * deep_level:
+        spice.note(f"the step has not reached the deep code's level {deep_level:.4f} V "
+                   f"within {(STEP_END - STEP_TIME) * 1e6:.0f} us")
+
+    # stress over both runs
+    runs = []
+    for name, folder in (("power-on", power_folder / "power_on_deep.log"),
+                         ("step", step_folder / "step_shallow_deep.log")):
+        worst, count = scan.parse(folder.read_text(errors="replace"))
+        spice.note(f"{name} run: {count} scanned pairs")
+        runs.append((name, worst))
+    for kind, figure in (("junction", "junction_max_v"), ("oxide", "oxide_max_v"),
+                         ("forward", "fwd_max_v")):
+        (value, plus, minus), run = worst_of(runs, kind)
+        spice.note(f"{kind} worst {value:.4f} V from {plus} to {minus} in the {run} run")
+        spice.print_figure(figure, value)
+
+
 def main():
     try:
         setup = spice.Setup.from_environment()
@@ -147,43 +188,7 @@ def main():
                 step_deck(setup, shallow, deep, shallow_level - PRECHARGE_SHALLOW)]
         (power_folder, power), (step_folder, step) = spice.run_all(setup, jobs, workers=2)
 
-        # power-on at the deep code
-        (errors_deep,) = spice.require(power, "errors_deep")
-        time, v = measure.read_wrdata(power_folder / "power_on_deep.txt", NODES)
-        depth = -v["well"]
-        spice.print_figure("errors_deep", errors_deep)
-        spice.print_figure("deep_settled_v", measure.mean(time, depth, POWER_ON_WINDOW,
-                                                          POWER_ON_PATTERN))
-        spice.print_figure("deep_pattern_start_v", float(np.interp(POWER_ON_PATTERN, time, depth)))
-        spice.print_figure("deep_floor_v", float(depth.max()))
-        ramp_end = measure.supply_reached(time, v["vdd"], 0.999)
-        spice.print_figure("ramp_well_max_v", float(v["well"][time <= ramp_end].max()))
-
-        # shallow code, then the step
-        (errors_shallow,) = spice.require(step, "errors_shallow")
-        time, v = measure.read_wrdata(step_folder / "step_shallow_deep.txt", NODES)
-        depth = -v["well"]
-        spice.print_figure("errors_shallow", errors_shallow)
-        spice.print_figure("shallow_pattern_start_v", float(np.interp(STEP_PATTERN, time, depth)))
-        after = time >= STEP_TIME
-        spice.print_figure("step_deepest_v", float(depth[after].max()))
-        spice.print_figure("step_end_v", float(depth[-1]))
-        if abs(depth[-1] - deep_level) > 0.05 * deep_level:
-            spice.note(f"the step has not reached the deep code's level {deep_level:.4f} V "
-                       f"within {(STEP_END - STEP_TIME) * 1e6:.0f} us")
-
-        # stress over both runs
-        runs = []
-        for name, folder in (("power-on", power_folder / "power_on_deep.log"),
-                             ("step", step_folder / "step_shallow_deep.log")):
-            worst, count = scan.parse(folder.read_text(errors="replace"))
-            spice.note(f"{name} run: {count} scanned pairs")
-            runs.append((name, worst))
-        for kind, figure in (("junction", "junction_max_v"), ("oxide", "oxide_max_v"),
-                             ("forward", "fwd_max_v")):
-            (value, plus, minus), run = worst_of(runs, kind)
-            spice.note(f"{kind} worst {value:.4f} V from {plus} to {minus} in the {run} run")
-            spice.print_figure(figure, value)
+        report(power, power_folder, step, step_folder, deep_level)
     except (spice.SpiceError, measure.MeasureError, scan.ScanError,
             netlist.NetlistError) as error:
         return spice.fail(error)

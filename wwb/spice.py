@@ -10,7 +10,7 @@ from pathlib import Path
 
 INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set numdgt=10"]
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$")
-FAILURE = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small)",
+FAILURE = re.compile(r"^(error\b|.*\berror:|.*simulation\(s\) aborted|.*timestep too small)",
                      re.IGNORECASE)
 
 
