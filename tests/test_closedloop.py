@@ -54,3 +54,24 @@ def test_one_stop_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         closedloop.regulation(tmp_path)
+
+
+def test_cycle_estimate_from_relaxation(tmp_path):
+    time = np.linspace(0, 200e-6, 20001)
+    request = np.where(time < 10e-6, 1.8, 0.0)
+    # 0.62 V deep at the stop, relaxing at 20 V/s: 12 mV takes 600 us
+    depth = np.where(time < 10e-6, 0.60 + 2e3 * time, 0.62 - 20.0 * (time - 10e-6))
+    write(tmp_path, time, -depth, request, np.zeros_like(time))
+    assert closedloop.cycle_estimate(tmp_path) == pytest.approx(610e-6, rel=1e-3)
+
+
+def test_cycle_estimate_needs_a_stop_and_a_relaxing_well(tmp_path):
+    time = np.linspace(0, 100e-6, 1001)
+    write(tmp_path, time, -0.6 * np.ones_like(time), np.full_like(time, 1.8), np.zeros_like(time))
+    with pytest.raises(measure.MeasureError):
+        closedloop.cycle_estimate(tmp_path)
+    request = np.where(time < 10e-6, 1.8, 0.0)
+    deeper = -(0.62 + 5.0 * time)
+    write(tmp_path, time, deeper, request, np.zeros_like(time))
+    with pytest.raises(measure.MeasureError):
+        closedloop.cycle_estimate(tmp_path)

@@ -44,6 +44,29 @@ def job(setup, name, code, start_depth, stop_time, temp=None, load=None):
     return name, text
 
 
+def cycle_estimate(folder, relax=0.012):
+    """Run length that should hold a full limit cycle, from how fast the well relaxes after a stop.
+
+    The well must rise by the comparator's hysteresis at the well, about 9 mV, before the
+    pump restarts; the estimate asks for 12 mV from the first stop with BOOST low.
+    """
+    time, v = measure.read_wrdata(folder / "regulated.txt", NODES)
+    level = 0.5 * float(v["vdd"][-1])
+    depth = -v["well"]
+    edges = measure.falling_edges(time, v["request"], level)
+    boost = np.interp(edges, time, v["boost"]) if len(edges) else edges
+    stops = edges[boost < level]
+    if len(stops) == 0:
+        raise measure.MeasureError(f"{folder.name}: the pump never stopped with BOOST low")
+    tail = time >= stops[-1] + 0.5 * (time[-1] - stops[-1])
+    if np.count_nonzero(tail) < 2:
+        raise measure.MeasureError(f"{folder.name}: no relaxation after the last stop")
+    slope = -np.polyfit(time[tail], depth[tail], 1)[0]
+    if slope <= 0:
+        raise measure.MeasureError(f"{folder.name}: the well does not relax after its stop")
+    return float(stops[0] + relax / slope)
+
+
 def regulation(folder):
     """Mean and ripple of the well depth over the first limit cycle after BOOST."""
     time, v = measure.read_wrdata(folder / "regulated.txt", NODES)

@@ -22,8 +22,8 @@ STEP_PATTERN = 10e-6
 STEP_TIME = 20e-6
 STEP_END = 160e-6
 
-# regulated run that gives each end's offset from trip to level
-OFFSET_RUN = 200e-6
+# longest regulated run that gives each end's offset from trip to level
+OFFSET_RUN = 600e-6
 
 NODES = ["well", "vdd", "vref", "request", "boost"]
 SAVED = "v(vwell) v(vdd) v(xdut.vref) v(xdut.pump_req) v(xdut.boost)"
@@ -106,7 +106,7 @@ def step_deck(setup, shallow, deep, start_depth):
 def offset(setup, end, code, trip):
     """Regulated level less trip level at a code, or zero where the loop gives no limit cycle."""
     try:
-        result = regulate(setup, f"regulated_{end}", code, trip, run_times=(OFFSET_RUN,))
+        result = regulate(setup, f"regulated_{end}", code, trip, longest=OFFSET_RUN)
     except measure.MeasureError as error:
         spice.note(f"{error}; the {end} code is chosen by its trip level alone")
         return 0.0
