@@ -165,3 +165,67 @@ When the well had not settled by the end of a power-on run, the measurement
 stopped at the settle time and the run gave no figure at all, read errors
 included. The settle and start-up times are now printed as a lower bound, the
 whole run, with a note, which fails their rows and keeps the other figures.
+
+Trim bench without a settled reference
+--------------------------------------
+
+The first trim bench stepped the code every 20 us and ramped the well across
+each code's expected trip. VREF had not settled within those windows, so at tt
+and ss no trip fell inside a window, and at ff the even codes tripped early, which
+showed as a 96 mV step. The trim bench is now a command bench (``wwb/trim.py``).
+Each code's VREF comes from an operating point, so it is settled by construction,
+and the code's trip is the well depth at which the tap meets the comparator's own
+trip level. That level is measured once by ramping the comparator's input at
+1 mV/us. One regulated run on the well lump at the code nearest 0.60 V gives the
+offset from trip to regulated mean. In ``signoff sim signoff/wetwell.toml trim``
+the largest step is 17.4 mV at tt and 19.8 mV at ff, and the bench takes under
+2 CPU-minutes at tt instead of 11.
+
+DC sweep through the comparator
+-------------------------------
+
+A first code table swept the well in a DC analysis with the comparator on the
+tap. The comparator's hysteresis folds the transfer curve, so every sweep point
+after the flip fell back to gmin and source stepping, and two codes took ten
+minutes in a development deck at tt. The comparator now loads IBN with its input
+held at 50 mV, away from the tap, and the well depth that puts the tap at the
+comparator's trip level is found by a secant search over operating points, 32
+codes at a time.
+
+Secant search at the cold corner
+--------------------------------
+
+At ss and 0 C the tap of the shallowest codes bends with depth, because junction
+leakage competes with the stack's femtoampere currents there. A plain secant
+search overshot and did not converge for codes 0 to 2 within five rounds (a
+development run of the code table at ss). The search now keeps the bracket found
+so far, bisects when a secant step leaves it, and limits each step to 0.1 V until
+a bracket exists. The same bend makes the shallow steps at ss up to 25.6 mV.
+
+Pre-charged runs at the slow corner
+-----------------------------------
+
+At ss the operating point of a pre-charged run leaves the clock gate's
+start-delay node at 0.55 V, below its inverter's threshold. RUN therefore starts
+low, and the clamp pulls the well from -0.58 V to VSS within 3 us. When RUN rose
+at 2.5 us the clamp's level shifter stayed in its clamping state (GATE at 0.96 V,
+HOLD at 0.12 V) and the power-on clamp's gate stayed at 1.41 V, so the well was
+held at VSS for the rest of the run. This is why the ripple bench saw a single
+pump stop at ss. Every pre-charged bench now starts in the state of a generator
+in regulation, with the start-delay node at VDD and the BOOST latch cleared by
+``.ic``. These figures come from a development deck of the regulated run at ss.
+From power-on the level shifter flips normally at ss. In a development copy of
+the system bench at ss with extra nodes written, HOLD reached 0.45 V and the
+power-on clamp's gate followed the well once RUN rose at about 35 us. Why the
+shifter stays put after an operating point at ss is not analysed yet and is
+listed in ``signoff/pending``.
+
+Limit cycles of milliseconds at the cold corner
+-----------------------------------------------
+
+With the pre-charge fixed, the regulated run at ss and 0 C stopped the pump at
+7.8 us and then relaxed the well by only 3.4 mV in 590 us, about 0.75 nA into
+127 pF. A limit cycle there lasts over a millisecond, so a fixed 200 or 600 us run
+holds no full cycle (``trim`` at ss in ``signoff sim``). A regulated run that
+holds no full cycle is now repeated for the length that its own relaxation rate
+gives for 12 mV, up to 3 ms.
