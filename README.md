@@ -12,26 +12,23 @@ This is the first transistor-level cut. Every analog block is a hand-written SPI
 
 ## Results
 
-All figures come from the schematic, in the `signoff run signoff/wetwell.toml` of `.ci/run` on a clean clone of this version on this machine (corners tt, ss, ff, sf and fs of `signoff/wetwell.limits.toml`). Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints.
+All figures come from the schematic. Each comes from `signoff sim signoff/wetwell.toml BENCH --corner C`, one bench at one corner, on this version on this machine. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| main_tt: settled depth from power-on at tt | 0.57 to 0.63 V | 0.622 V, met | system |
-| main: read errors after power-on | 0 | 0 at every corner | system |
-| settle: to within 5% from VDD at 90% | at most 150 us | 110 us tt, 52 us ff, over 171 us ss (pending) | system |
-| floor: deepest excursion | at most 0.80 V | 0.625 V tt, 0.368 V ss, 0.596 V ff | system |
-| ref_start | at most 50 us | 89 us tt, 43 us ff, over 171 us ss (pending) | system |
-| supply current in regulation at tt | at most 1.0 uA | 0.289 uA, met | supply |
-| ripple with 50 nA added | at most 30 mV | 6.5 mV tt, 9.8 mV ff, no second stop at ss (pending) | ripple |
-| sigma before trim, tt | at most 20 mV | 25 mV over 29 samples (pending) | mismatch |
-| trim span and step | 0.45 and 0.75 V, steps of 20 mV | 0.435 to 0.908 V with a 96 mV step at ff, no value at tt and ss (pending) | trim |
-| leakage_cut (stretch) at ff | at least 3 | 1.87 | leakage |
-| forward bias once VDD is above 90% (project row) | at most 0.3 V | 0.48 to 0.56 V (pending) | system |
-| well during the VDD ramp (project row) | at most 0.5 V | 0.485 V tt, 0.531 V ss (pending) | system |
-| pump alone: oxide, junction | 1.98 V, 2.8 V | 1.47 V, 1.47 V | pump_block |
-| array alone at -0.45, -0.60, -0.75 V | 0 errors | 0 at every corner | array_block |
-
-The rows of the extremes and trimtemp benches, the model, the control logic and its flow have no bench yet and stand in `signoff/pending`.
+| main_tt: settled depth from power-on at tt | 0.57 to 0.63 V | 0.602 V, met | system |
+| main: read errors after power-on | 0 | 0 at tt | system |
+| settle: to within 5% from VDD at 90% | at most 150 us | 111 us at tt | system |
+| ref_start | at most 50 us | 59 us at tt (pending) | system |
+| supply current in regulation at tt | at most 1.0 uA | 0.42 uA, met | supply |
+| ripple with 50 nA added | at most 30 mV | 6.0 mV tt, 4.6 mV ss, 9.9 mV ff | ripple |
+| trim span | 0.45 V and 0.75 V | 0.39 to 0.89 V tt, 0.34 to 0.85 V ss, 0.33 to 0.90 V ff | trim |
+| trim step | at most 20 mV | 17.4 mV tt, 25.6 mV ss (pending), 19.8 mV ff | trim |
+| trim_temp: trimmed at 27 C, 0 to 70 C | at most 25 mV | 8.6 mV tt, 20.7 mV ss, 10.9 mV ff | trimtemp |
+| write-read at the -0.45 V and -0.75 V codes | 0 errors | 0 at every corner | extremes |
+| junction and oxide at the span's ends | 2.8 V, 1.98 V | 8.5 to 21 V at a non-physical node of the reference (pending) | extremes |
+| EN falling 5 ns after a CLK edge | 1.98 V oxide, 0.3 V forward, 2.8 V junction | 1.96 V, 0.46 V, 2.75 V at tt (pending) | en_edge |
+| sigma before trim, tt | at most 20 mV | 25 mV in the first cut (pending) | mismatch |
 
 ## Ports
 
@@ -41,7 +38,7 @@ The rows of the extremes and trimtemp benches, the model, the control logic and 
 | VSS | ground | 0 V | ground and substrate |
 | CLK | input | CMOS | 1 MHz clock |
 | EN | input | CMOS | high runs the generator; low stops the pump and clamps the well to VSS |
-| TRIM[4:0] | input | CMOS | trim code, 0 shallowest, 31 deepest; code 14 gives -0.60 V at typical |
+| TRIM[4:0] | input | CMOS | trim code, 0 shallowest, 31 deepest; code 13 gives -0.60 V at typical |
 | VWELL | analog output | 0 to -0.80 V | isolated p-well of the array NMOS |
 
 The subcircuit is `wwb_top VDD VSS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VWELL` in `cells/wwb_top.sp`.
@@ -69,8 +66,11 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 
 | Bench | What it runs | CPU time at tt |
 |---|---|---|
-| system | power-on from VDD = 0 with the array, code 14, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 13 min |
-| trim | trip level of every code through reference, sense stack and comparator, the well ramped across each code's trip | under 11 min |
+| system | power-on from VDD = 0 with the array, code 13, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 13 min |
+| trim | command bench: trip level of every code from operating points, one regulated run for the offset | 1.7 min |
+| extremes | command bench: code table, power-on at the -0.75 V code, the -0.45 V code pre-charged and stepped to the -0.75 V code, device scans | 22 min |
+| trimtemp | command bench: code search at 27 C, regulated mean at 0, 27 and 70 C | 1.2 min (ss 10 min) |
+| en_edge | EN dropped 5 ns after a CLK edge, three cases, device scan | 0.5 min |
 | supply | regulation with the array idle, well pre-charged | 13 min |
 | ripple | regulation with 50 nA added to the well, generator and well lump | 3 min |
 | mismatch | level of the first pump stop without BOOST, 30 fixed seeds | about 1 min a sample |
