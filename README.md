@@ -28,7 +28,7 @@ All figures come from the schematic. Each comes from `signoff sim signoff/wetwel
 | write-read at the -0.45 V and -0.75 V codes | 0 errors | 0 at every corner | extremes |
 | junction and oxide at the span's ends | 2.8 V, 1.98 V | 8.5 to 21 V at a non-physical node of the reference (pending) | extremes |
 | EN falling 5 ns after a CLK edge | 1.98 V oxide, 0.3 V forward, 2.8 V junction | 1.96 V, 0.46 V, 2.75 V at tt (pending) | en_edge |
-| sigma before trim, tt | at most 20 mV | 25 mV in the first cut (pending) | mismatch |
+| sigma before trim, tt | at most 20 mV | 25.9 mV over 29 of 30 samples in the clean-clone CI run (pending) | mismatch |
 
 ## Ports
 
@@ -79,7 +79,7 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 | pump_block | pump alone: pump-down, weak step, device scan | 5 s |
 | array_block | array alone at forced well levels: pattern and standby current | 35 s |
 
-`.ci/run` on a clean clone took 24 minutes of wall time and 140 CPU-minutes on 8 cores, and its `signoff run` gave the figures above.
+`.ci/run` on a clean clone of this version took 36 minutes of wall time and 257 CPU-minutes on 8 cores, more than the 30 minutes that CI aims at, and ended SIGNOFF OPEN with every failure on the pending list.
 
 The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-line pulses. It writes the accessed cell to 0 with the row in checkerboard, writes the other 15 column cells to 1, reads 0, writes the accessed cell to 1, writes the other column cells to 0, and reads 1. It then strobes the storage nodes of the 30 other simulated cells. Any wrong read or flipped bit counts as one error.
 
