@@ -54,8 +54,8 @@ from the schematic ``ref_block`` bench at tt, ss and ff.
      - A diode-stack VREF drifts 37 to 70 mV from 27 to 70 C.
      - serious
      - VREF carries a PTAT term in ``wwb_ref``.
-     - ``ref_block`` (printed ``drift_max_mv``); row ``trim_temp`` needs the
-       trimtemp bench, which is pending.
+     - ``ref_block`` (printed ``drift_max_mv``); ``trimtemp`` (row
+       ``trim_temp``: 8.6, 20.7 and 10.9 mV at tt, ss and ff in ``signoff sim``).
    * - 6
      - A coarse ratio trim with a fine current trim jumps by 52 mV between
        corners at the segment boundary.
@@ -67,7 +67,9 @@ from the schematic ``ref_block`` bench at tt, ss and ff.
      - serious
      - The specified span is -0.45 to -0.75 V; the extremes bench runs the
        codes nearest its ends.
-     - ``extremes`` (pending).
+     - ``extremes`` (rows ``write_read_shallow``, ``write_read_deep``,
+       ``junction``, ``oxide``; 0 read errors at all five corners in
+       ``signoff sim``; the stress rows are pending).
    * - 8
      - Seventeen free-running flops cost 440 nA.
      - serious
@@ -84,7 +86,9 @@ from the schematic ``ref_block`` bench at tt, ss and ff.
      - EN falling 5 ns after a clock edge gives the pump a runt phase.
      - minor
      - ``wwb_clkgate`` latches EN and REF_OK with PUMP_REQ before each edge.
-     - EN-edge bench (pending).
+     - ``en_edge`` (rows ``en_edge_oxide``, ``en_edge_forward``,
+       ``en_edge_junction``; it shows a runt strong-plate pulse from the
+       BOOST latch, pending as ``en-edge-runt``).
    * - 11
      - At ss a cascode gated at VSS can't pull the clamp gate to the well, so
        the clamp never releases.
@@ -99,7 +103,8 @@ from the schematic ``ref_block`` bench at tt, ss and ff.
      - While clamping, the shifter limits the clamp gate to MIDN less a
        threshold; full VDD reaches only the power-on clamp, and only while
        REF_OK is low.
-     - EN-edge bench with the well deep (pending).
+     - ``en_edge`` case 3, code 31 with the well at -0.76 V (row
+       ``en_edge_junction``: 2.87 V at ff, pending).
    * - 13
      - The first edges after release at ff forward-bias a rising node's p+
        into an n-well at VSS.
@@ -118,7 +123,8 @@ from the schematic ``ref_block`` bench at tt, ss and ff.
      - A code four steps from the PTAT balance drifts 8 mV more.
      - serious
      - Drift is shown at the nominal code and six codes either side.
-     - ``ref_block`` (printed ``drift_max_mv``, 16 to 24 mV); pending.
+     - ``ref_block`` (printed ``drift_max_mv``, 16 to 24 mV); ``trimtemp``
+       at the code each of tt, ss and ff trims to.
    * - A
      - The applied trim code has no defined value at power-on, and stepping
        it from a random start breaks the 150 us start-up.
@@ -134,4 +140,5 @@ from the schematic ``ref_block`` bench at tt, ss and ff.
      - The reference derives the 0.60 V level from a diode biased by the
        geometric mean of core and replica currents; its steps are still
        close to PTAT.
-     - ``ref_block`` drift at codes 8 and 20; ``trim_temp`` (pending).
+     - ``ref_block`` drift at codes 8 and 20; ``trimtemp`` (row
+       ``trim_temp``).

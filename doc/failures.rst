@@ -229,3 +229,21 @@ With the pre-charge fixed, the regulated run at ss and 0 C stopped the pump at
 holds no full cycle (``trim`` at ss in ``signoff sim``). A regulated run that
 holds no full cycle is now repeated for the length that its own relaxation rate
 gives for 12 mV, up to 3 ms.
+
+EN falling next to a clock edge
+-------------------------------
+
+The ``en_edge`` bench (``signoff sim`` at all five corners) found three faults,
+which are open and listed in ``signoff/pending``:
+
+* The clock gate's BOOST latch sets as RUN falls. When EN falls 5 ns after a
+  clock edge, BOOST rises while the phase just decided is still high, so the
+  strong plate gets a 55 to 100 ns runt pulse and an undecided phase follows.
+  This forward-biases a strong flying node into its clamp n-well by 0.45 V.
+  Gating BOOST with RUN and ENOK and putting the late input of each nand on its
+  upper nfet removed the runt at ff, but with that change the bench stalled at
+  ss, so it is not in the cells.
+* The long-channel delay stages of the non-overlap generator overshoot the rails
+  on ordinary edges, 2.17 V of oxide at ff and 2.20 V at fs.
+* In the clamp's level shifter, AH and BH float while XP1H turns off and are
+  lifted 0.14 V above VDD, 2.87 V to a well at -0.76 V at ff.
