@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wetwell.toml
 
-SCANS := build/scan/system.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
+SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
 .PHONY: all gen sim test pytest signoff pending clean
@@ -21,7 +21,11 @@ build/scan/pump_block.inc: benches/pump_block.sp cells/wwb_pump.sp wwb/scan.py w
 build/scan/en_edge.inc: benches/en_edge.sp $(wildcard cells/*.sp) wwb/scan.py wwb/netlist.py
 	$(PYTHON) -m wwb.scan benches/en_edge.sp --out $@ --under xdut --forward-from 1e-6
 
-# save lines for the nodes that the scan reads, so the bench keeps no other vector
+# save lines for the nodes that the scan and the bench's own measures read, so the bench
+# keeps no other vector: with every internal node saved, the scan's lookups take minutes
+build/scan/system.save.inc: build/scan/system.inc array/pattern_t180_check.inc benches/system.sp
+	grep -h -v '^\*' $^ | grep -o 'v([^)]*)' | sort -u | xargs -n 12 echo save > $@
+
 build/scan/en_edge.save.inc: build/scan/en_edge.inc
 	grep -o 'v([^)]*)' $< | sort -u | xargs -n 12 echo save > $@
 

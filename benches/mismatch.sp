@@ -34,9 +34,13 @@ XWELL vwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98
 .ic v(xdut.xgate.dly)={vdd}
 .ic v(xdut.xgate.boosti)=0 v(xdut.xgate.boostb)={vdd}
 
-.tran 10n 100u
+* Steps of at most 50 ns, as in the command benches; the step control still resolves
+* each edge. doc/numerics.rst compares 50 ns with shorter limits.
+.tran 10n 100u 0 50n
 .control
 save v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)
+* the figure is the first stop with BOOST low, so the run ends just after it
+stop when time > 1u when v(xdut.pump_req) < 0.05 when v(xdut.boost) < 0.5
 run
 wrdata mismatch.txt v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)
 .endc

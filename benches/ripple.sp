@@ -37,7 +37,9 @@ ILOAD vwell 0 -50n
 .ic v(xdut.xgate.dly)={vdd}
 .ic v(xdut.xgate.boosti)=0 v(xdut.xgate.boostb)={vdd}
 
-.tran 10n 200u
+* Steps of at most 50 ns, as in the command benches; the step control still resolves
+* each edge. doc/numerics.rst compares 50 ns with shorter limits.
+.tran 10n 200u 0 50n
 .control
 save v(vwell) v(vdd) v(xdut.pump_req) i(vdd)
 run

@@ -36,7 +36,9 @@ XARR vdd 0 vwell xarr_wwla xarr_wwlr xarr_rwla xarr_foota xarr_preb xarr_wea xar
 .ic v(xdut.xgate.dly)={vdd}
 .ic v(xdut.xgate.boosti)=0 v(xdut.xgate.boostb)={vdd}
 
-.tran 10n 260u
+* Steps of at most 50 ns, as in the command benches; the step control still resolves
+* each edge. doc/numerics.rst compares 50 ns with shorter limits.
+.tran 10n 260u 0 50n
 .control
 save v(vwell) v(vdd) v(xdut.pump_req) i(vdd)
 run

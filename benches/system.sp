@@ -30,8 +30,12 @@ XARR vdd 0 vwell xarr_wwla xarr_wwlr xarr_rwla xarr_foota xarr_preb xarr_wea xar
 * write-read pattern from 180 us
 .include array/pattern_t180.inc
 
-.tran 10n 188u
+* Steps of at most 50 ns, as in the command benches; the step control still resolves
+* each edge. doc/numerics.rst compares 50 ns with shorter limits.
+.tran 10n 188u 0 50n
 .control
+* only the nodes that the measures and the scan read
+.include build/scan/system.save.inc
 run
 wrdata system.txt v(vwell) v(vdd) v(xdut.vref) v(xdut.ref_ok) v(xdut.boost) v(xdut.pump_req) v(xdut.vtap)
 .include array/pattern_t180_check.inc

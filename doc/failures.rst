@@ -247,3 +247,30 @@ which are open and listed in ``signoff/pending``:
   on ordinary edges, 2.17 V of oxide at ff and 2.20 V at fs.
 * In the clamp's level shifter, AH and BH float while XP1H turns off and are
   lifted 0.14 V above VDD, 2.87 V to a well at -0.76 V at ff.
+
+Idle pattern times
+------------------
+
+The idle write-read pattern holds its lines until 1 s, and ``wwb/pattern.py``
+printed its PWL times with seven digits, so at 1 s the 100 ns edges collapsed
+onto one time and ngspice warned of non-increasing PWL points in every supply
+run. The times now carry ten digits, and the regenerated includes rise
+strictly.
+
+CI time
+-------
+
+``.ci/run`` took 36 minutes on a clean clone here and 2444 s in CI, over the 30
+minutes it must fit. Three causes:
+
+* Every long deck took ngspice's default step limit, its 10 ns print step. A
+  50 ns limit keeps the figures (doc/numerics.rst) and cuts the whole-circuit
+  run from 13 to 8.9 minutes at tt.
+* The device scan's ``let`` commands took about 18 ms each, 90 s for a scan of
+  4907 pairs even after a 1 us run: each made a new vector in a plot that held
+  every internal node. The scan now reuses one vector, and the runs save only
+  the nodes that their measures and scans read, which leaves about 3 s.
+* The extremes bench ran the array through a 188 us power-on and a 160 us step
+  (22 minutes at tt). The array now sits only in two short pre-charged pattern
+  runs, one at each code; the power-on and the step run on the well lump. The
+  bench takes 5.7 minutes at tt.

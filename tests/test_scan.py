@@ -39,6 +39,27 @@ def test_control_lines_window():
     assert forward and all("vecmax" in line for line in forward)
 
 
+def test_control_lines_echo_each_pair():
+    devices = netlist.flatten("tests/cases/scan_deck.sp")
+    lines = scan.control_lines(devices, 0.0)
+    echoes = [line for line in lines if line.startswith('echo "scan ')]
+    assert len(echoes) == len(scan.pairs(devices))
+    # each echo follows the let that fills the vector it prints
+    for let, echo in zip(lines[3::2], lines[4::2]):
+        assert let.startswith("let scan_v = vecmax(") and echo.endswith('$&scan_v"')
+
+
+def test_save_lines_every_node_once():
+    lines = ["let scan_v = vecmax((v(b) - v(x1.w)))", "wrdata run.txt v(a) v(b) i(vdd)",
+             "meas tran e find v(c) at=1e-6", "let t = vecmax(0 - v(a))"]
+    assert scan.save_lines(lines, per_line=2) == ["save v(a) v(b)", "save v(c) v(x1.w)"]
+
+
+def test_save_lines_without_nodes_fail():
+    with pytest.raises(scan.ScanError):
+        scan.save_lines(["wrdata run.txt i(vdd)"])
+
+
 LOG = """scan oxide a y 1.2
 scan oxide y a 1.9
 scan junction y x1.w 2.1

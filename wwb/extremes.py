@@ -11,18 +11,22 @@ from wwb.trim import regulate
 SHALLOW_TARGET = 0.45
 DEEP_TARGET = 0.75
 
-# power-on at the deep code, as the system bench
+# power-on at the deep code on the well lump, settled window as in the system bench
 RAMP = 10e-6
-POWER_ON_PATTERN = 180e-6
 POWER_ON_WINDOW = 150e-6
+POWER_ON_END = 180e-6
 
-# pre-charged at the shallow code, pattern, then the step to the deep code
-PRECHARGE_SHALLOW = 0.02
-STEP_PATTERN = 10e-6
+# pre-charged just shallow of a code's level with the array, then the pattern
+PRECHARGE = 0.02
+PATTERN_START = 10e-6
+
+# pre-charged at the shallow code on the well lump, then the step to the deep code
 STEP_TIME = 20e-6
 STEP_END = 160e-6
 
-# longest regulated run that gives each end's offset from trip to level
+# first and longest regulated run that gives each end's offset from trip to level; at tt
+# both ends close their first limit cycle within 50 us
+OFFSET_FIRST = 100e-6
 OFFSET_RUN = 600e-6
 
 NODES = ["well", "vdd", "vref", "request", "boost"]
@@ -69,44 +73,68 @@ def scan_lines(folder, name, lines, forward_from):
     return scan.control_lines(devices, forward_from)
 
 
+def control(commands):
+    """Control section that saves only the node voltages its commands read."""
+    return [".control"] + scan.save_lines(commands) + commands + [".endc"]
+
+
+def lump_circuit(supply_lines, trim_lines):
+    """Generator on the well lump, without the array's cells and periphery."""
+    lines = list(supply_lines)
+    lines += fixture.clock_and_enable()
+    lines += trim_lines
+    lines += [".include $ROOT/cells/wwb_top.sp", fixture.TOP, fixture.WELL_LUMP]
+    return lines
+
+
 def power_on_deck(setup, code):
+    """Power-on at the deep code on the well lump.
+
+    The system bench holds the array through power-on at the nominal code. Here the
+    array's cells, which add well under 1 pF to the well's 100 pF, are left out; their
+    junctions see the depth of the lump's, and the pre-charged pattern run at the same
+    code scans them at the regulated level.
+    """
     name = "power_on_deep"
-    supply = [f"VDD vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})", f"VDRV vdrv 0 pwl(0 0 {RAMP:.1e} {{vdd}})"]
-    lines = circuit(supply, fixture.trim_drivers(code), POWER_ON_PATTERN)
+    lines = lump_circuit([f"VDD vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})"], fixture.trim_drivers(code))
     scans = scan_lines(setup.folder / name, name, lines, 0.9 * RAMP)
-    stop = POWER_ON_PATTERN + pattern.DURATION + 2e-6
-    lines += [
-        ".control",
-        f"tran 10n {stop:.4e} 0 50n",
-        f"wrdata {name}.txt {SAVED}",
-    ]
-    lines += pattern.check(POWER_ON_PATTERN, "xarr", "errors_deep")
-    lines += scans + [".endc"]
-    return name, spice.deck(setup, f"power-on at code {code}", "\n".join(lines))
+    lines += control([f"tran 10n {POWER_ON_END:.4e} 0 50n", f"wrdata {name}.txt {SAVED}"]
+                     + scans)
+    return name, spice.deck(setup, f"power-on at code {code} on the well lump", "\n".join(lines))
 
 
-def step_deck(setup, shallow, deep, start_depth):
-    name = "step_shallow_deep"
+def pattern_deck(setup, end, code, level):
+    """Array and generator pre-charged just shallow of a code's level, then the pattern."""
+    name = f"pattern_{end}"
     supply = ["VDD vdd 0 {vdd}", "VDRV vdrv 0 {vdd}"]
-    lines = circuit(supply, trim_step_drivers(shallow, deep, STEP_TIME), STEP_PATTERN)
+    lines = circuit(supply, fixture.trim_drivers(code), PATTERN_START)
     scans = scan_lines(setup.folder / name, name, lines, 1e-6)
     lines += array_nodesets()
     lines += fixture.REGULATING
-    lines += [
-        f".ic v(vwell)={-start_depth:.4f}",
-        ".control",
-        f"tran 10n {STEP_END:.4e} 0 50n",
-        f"wrdata {name}.txt {SAVED}",
-    ]
-    lines += pattern.check(STEP_PATTERN, "xarr", "errors_shallow")
-    lines += scans + [".endc"]
-    return name, spice.deck(setup, f"code {shallow} pre-charged, then code {deep}", "\n".join(lines))
+    stop = PATTERN_START + pattern.DURATION + 1e-6
+    lines.append(f".ic v(vwell)={-(level - PRECHARGE):.4f}")
+    lines += control([f"tran 10n {stop:.4e} 0 50n", f"wrdata {name}.txt {SAVED}"]
+                     + pattern.check(PATTERN_START, "xarr", f"errors_{end}") + scans)
+    return name, spice.deck(setup, f"code {code} pre-charged, then the pattern", "\n".join(lines))
+
+
+def step_deck(setup, shallow, deep, level):
+    """Generator on the well lump regulating at the shallow code, then a step to the deep code."""
+    name = "step_shallow_deep"
+    lines = lump_circuit(["VDD vdd 0 {vdd}"], trim_step_drivers(shallow, deep, STEP_TIME))
+    scans = scan_lines(setup.folder / name, name, lines, 1e-6)
+    lines += fixture.REGULATING
+    lines.append(f".ic v(vwell)={-(level - PRECHARGE):.4f}")
+    lines += control([f"tran 10n {STEP_END:.4e} 0 50n", f"wrdata {name}.txt {SAVED}"] + scans)
+    return name, spice.deck(setup, f"code {shallow} pre-charged on the well lump, then code {deep}",
+                            "\n".join(lines))
 
 
 def offset(setup, end, code, trip):
     """Regulated level less trip level at a code, or zero where the loop gives no limit cycle."""
     try:
-        result = regulate(setup, f"regulated_{end}", code, trip, longest=OFFSET_RUN)
+        result = regulate(setup, f"regulated_{end}", code, trip, longest=OFFSET_RUN,
+                          first=OFFSET_FIRST)
     except measure.MeasureError as error:
         spice.note(f"{error}; the {end} code is chosen by its trip level alone")
         return 0.0
@@ -121,26 +149,32 @@ def worst_of(runs, kind):
     return max(((worst[kind], name) for name, worst in runs), key=lambda item: item[0][0])
 
 
-def report(power, power_folder, step, step_folder, deep_level):
-    """Figures of the power-on run at the deep code and of the step run."""
+def report(runs, deep_level):
+    """Figures of the power-on run, the two pattern runs and the step run.
+
+    runs maps each run's name to (folder, figures).
+    """
     # power-on at the deep code
-    (errors_deep,) = spice.require(power, "errors_deep")
-    time, v = measure.read_wrdata(power_folder / "power_on_deep.txt", NODES)
+    folder, _ = runs["power_on_deep"]
+    time, v = measure.read_wrdata(folder / "power_on_deep.txt", NODES)
     depth = -v["well"]
-    spice.print_figure("errors_deep", errors_deep)
-    spice.print_figure("deep_settled_v", measure.mean(time, depth, POWER_ON_WINDOW,
-                                                      POWER_ON_PATTERN))
-    spice.print_figure("deep_pattern_start_v", float(np.interp(POWER_ON_PATTERN, time, depth)))
+    spice.print_figure("deep_settled_v", measure.mean(time, depth, POWER_ON_WINDOW, POWER_ON_END))
     spice.print_figure("deep_floor_v", float(depth.max()))
     ramp_end = measure.supply_reached(time, v["vdd"], 0.999)
     spice.print_figure("ramp_well_max_v", float(v["well"][time <= ramp_end].max()))
 
-    # shallow code, then the step
-    (errors_shallow,) = spice.require(step, "errors_shallow")
-    time, v = measure.read_wrdata(step_folder / "step_shallow_deep.txt", NODES)
+    # the pattern at each end, the well pre-charged
+    for end in ("shallow", "deep"):
+        folder, found = runs[f"pattern_{end}"]
+        (errors,) = spice.require(found, f"errors_{end}")
+        time, v = measure.read_wrdata(folder / f"pattern_{end}.txt", NODES)
+        spice.print_figure(f"errors_{end}", errors)
+        spice.print_figure(f"{end}_pattern_start_v", float(np.interp(PATTERN_START, time, -v["well"])))
+
+    # the step on the well lump
+    folder, _ = runs["step_shallow_deep"]
+    time, v = measure.read_wrdata(folder / "step_shallow_deep.txt", NODES)
     depth = -v["well"]
-    spice.print_figure("errors_shallow", errors_shallow)
-    spice.print_figure("shallow_pattern_start_v", float(np.interp(STEP_PATTERN, time, depth)))
     after = time >= STEP_TIME
     spice.print_figure("step_deepest_v", float(depth[after].max()))
     spice.print_figure("step_end_v", float(depth[-1]))
@@ -148,16 +182,16 @@ def report(power, power_folder, step, step_folder, deep_level):
         spice.note(f"the step has not reached the deep code's level {deep_level:.4f} V "
                    f"within {(STEP_END - STEP_TIME) * 1e6:.0f} us")
 
-    # stress over both runs
-    runs = []
-    for name, folder in (("power-on", power_folder / "power_on_deep.log"),
-                         ("step", step_folder / "step_shallow_deep.log")):
-        worst, count = scan.parse(folder.read_text(errors="replace"))
+    # stress over the four runs
+    scanned = []
+    for name in ("power_on_deep", "pattern_shallow", "pattern_deep", "step_shallow_deep"):
+        folder, _ = runs[name]
+        worst, count = scan.parse((folder / f"{name}.log").read_text(errors="replace"))
         spice.note(f"{name} run: {count} scanned pairs")
-        runs.append((name, worst))
+        scanned.append((name, worst))
     for kind, figure in (("junction", "junction_max_v"), ("oxide", "oxide_max_v"),
                          ("forward", "fwd_max_v")):
-        (value, plus, minus), run = worst_of(runs, kind)
+        (value, plus, minus), run = worst_of(scanned, kind)
         spice.note(f"{kind} worst {value:.4f} V from {plus} to {minus} in the {run} run")
         spice.print_figure(figure, value)
 
@@ -183,12 +217,12 @@ def main():
         spice.print_figure("level_shallow_v", shallow_level)
         spice.print_figure("level_deep_v", deep_level)
 
-        # both array runs side by side
-        jobs = [power_on_deck(setup, deep),
-                step_deck(setup, shallow, deep, shallow_level - PRECHARGE_SHALLOW)]
-        (power_folder, power), (step_folder, step) = spice.run_all(setup, jobs, workers=2)
-
-        report(power, power_folder, step, step_folder, deep_level)
+        # power-on and the deep pattern beside the shallow pattern and the step
+        jobs = [power_on_deck(setup, deep), pattern_deck(setup, "shallow", shallow, shallow_level),
+                pattern_deck(setup, "deep", deep, deep_level),
+                step_deck(setup, shallow, deep, shallow_level)]
+        done = spice.run_all(setup, jobs, workers=2)
+        report({name: result for (name, _), result in zip(jobs, done)}, deep_level)
     except (spice.SpiceError, measure.MeasureError, scan.ScanError,
             netlist.NetlistError) as error:
         return spice.fail(error)

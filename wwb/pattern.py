@@ -111,8 +111,8 @@ def pwl(steps):
     points = [f"0 {volts(previous)}"]
     for time, level in steps[1:]:
         if level != previous:
-            points.append(f"{time:.6e} {volts(previous)}")
-            points.append(f"{time + EDGE:.6e} {volts(level)}")
+            points.append(f"{time:.9e} {volts(previous)}")
+            points.append(f"{time + EDGE:.9e} {volts(level)}")
             previous = level
     return " ".join(points)
 

@@ -9,6 +9,7 @@ from wwb.netlist import KIT_MOS, flatten
 
 KINDS = ("oxide", "junction", "forward")
 LINE = re.compile(r"^scan (oxide|junction|forward) (\S+) (\S+) (\S+)$")
+VECTOR = re.compile(r"\bv\([^()]*\)")
 
 
 class ScanError(ValueError):
@@ -51,19 +52,35 @@ def voltage(node):
 
 
 def control_lines(devices, forward_from):
-    """ngspice control lines that echo each pair's largest difference."""
+    """ngspice control lines that echo each pair's largest difference.
+
+    Every pair reuses the one vector scan_v: a new vector name for each of thousands of
+    pairs makes ngspice's let about three times slower.
+    """
     lines = [
         "* scan window: forward bias counts from the given time on",
         f"let scan_window = time ge {forward_from:.6e}",
         "let scan_floor = (1 - scan_window) * -100",
     ]
-    for index, (kind, plus, minus) in enumerate(pairs(devices)):
+    for kind, plus, minus in pairs(devices):
         difference = f"({voltage(plus)} - {voltage(minus)})"
         if kind == "forward":
             difference = f"({difference} * scan_window + scan_floor)"
-        lines.append(f"let scan_{index} = vecmax({difference})")
-        lines.append(f'echo "scan {kind} {plus} {minus} $&scan_{index}"')
+        lines.append(f"let scan_v = vecmax({difference})")
+        lines.append(f'echo "scan {kind} {plus} {minus} $&scan_v"')
     return lines
+
+
+def save_lines(lines, per_line=12):
+    """save lines for every node voltage that the given control lines read.
+
+    A run that saves only these keeps a few thousand vectors instead of every internal
+    node of every device, which makes each lookup of the scan fast.
+    """
+    nodes = sorted({match for line in lines for match in VECTOR.findall(line)})
+    if not nodes:
+        raise ScanError("no node voltages to save")
+    return ["save " + " ".join(nodes[i:i + per_line]) for i in range(0, len(nodes), per_line)]
 
 
 def parse(text):

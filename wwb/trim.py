@@ -10,14 +10,15 @@ FIRST_RUN = 250e-6
 LONGEST_RUN = 3e-3
 
 
-def regulate(setup, name, code, level, temp=None, load=None, longest=LONGEST_RUN):
+def regulate(setup, name, code, level, temp=None, load=None, longest=LONGEST_RUN,
+             first=FIRST_RUN):
     """Regulated run at a code, pre-charged just shallow of its expected level.
 
     At a cold corner well under a nanoampere relaxes the well, so a limit cycle can last
     milliseconds. A run that holds no full cycle is repeated for as long as its own
     relaxation says a cycle needs.
     """
-    stop_time = FIRST_RUN
+    stop_time = first
     while True:
         tag = f"{name}_{stop_time * 1e6:.0f}us"
         folder, _ = spice.run(setup, tag, closedloop.job(

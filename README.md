@@ -18,10 +18,10 @@ All figures come from the schematic. Each comes from `signoff sim signoff/wetwel
 |---|---|---|---|
 | main_tt: settled depth from power-on at tt | 0.57 to 0.63 V | 0.602 V, met | system |
 | main: read errors after power-on | 0 | 0 at tt | system |
-| settle: to within 5% from VDD at 90% | at most 150 us | 111 us at tt | system |
-| ref_start | at most 50 us | 59 us at tt (pending) | system |
-| supply current in regulation at tt | at most 1.0 uA | 0.42 uA, met | supply |
-| ripple with 50 nA added | at most 30 mV | 6.0 mV tt, 4.6 mV ss, 9.9 mV ff | ripple |
+| settle: to within 5% from VDD at 90% | at most 150 us | 117 us at tt | system |
+| ref_start | at most 50 us | 75 us at tt (pending) | system |
+| supply current in regulation at tt | at most 1.0 uA | 0.43 uA, met | supply |
+| ripple with 50 nA added | at most 30 mV | 5.9 mV tt, 4.6 mV ss, 9.9 mV ff | ripple |
 | trim span | 0.45 V and 0.75 V | 0.39 to 0.89 V tt, 0.34 to 0.85 V ss, 0.33 to 0.90 V ff | trim |
 | trim step | at most 20 mV | 17.4 mV tt, 25.6 mV ss (pending), 19.8 mV ff | trim |
 | trim_temp: trimmed at 27 C, 0 to 70 C | at most 25 mV | 8.6 mV tt, 20.7 mV ss, 10.9 mV ff | trimtemp |
@@ -62,18 +62,18 @@ make test    # what CI runs: the pytest suite, signoff run signoff/wetwell.toml,
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corners of `signoff/wetwell.limits.toml`, with a Python measurement in `wwb/post.py` where the deck can't measure itself. CPU times are for one run at tt on this machine.
+Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corners of `signoff/wetwell.limits.toml`, with a Python measurement in `wwb/post.py` where the deck can't measure itself. Times are those of `signoff sim` of one bench at tt on this machine, with no other run sharing the cores; each ngspice run has one thread.
 
-| Bench | What it runs | CPU time at tt |
+| Bench | What it runs | Time at tt |
 |---|---|---|
-| system | power-on from VDD = 0 with the array, code 13, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 13 min |
+| system | power-on from VDD = 0 with the array, code 13, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 8.9 min |
 | trim | command bench: trip level of every code from operating points, one regulated run for the offset | 1.7 min |
-| extremes | command bench: code table, power-on at the -0.75 V code, the -0.45 V code pre-charged and stepped to the -0.75 V code, device scans | 22 min |
+| extremes | command bench: code table and regulated offsets choose the -0.45 V and -0.75 V codes; power-on at the -0.75 V code on the well lump; the array and generator pre-charged at each code, then the write-read pattern; the -0.45 V code stepped to the -0.75 V code on the well lump; device scans of all four runs | 5.7 min, two runs side by side |
 | trimtemp | command bench: code search at 27 C, regulated mean at 0, 27 and 70 C | 1.2 min (ss 10 min) |
 | en_edge | EN dropped 5 ns after a CLK edge, three cases, device scan | 0.5 min |
-| supply | regulation with the array idle, well pre-charged | 13 min |
-| ripple | regulation with 50 nA added to the well, generator and well lump | 3 min |
-| mismatch | level of the first pump stop without BOOST, 30 fixed seeds | about 1 min a sample |
+| supply | regulation with the array idle, well pre-charged | 4.8 min |
+| ripple | regulation with 50 nA added to the well, generator and well lump | 76 s |
+| mismatch | level of the first pump stop without BOOST, 30 fixed seeds; each run ends at its first stop | 128 s for the 30 samples side by side on 8 cores |
 | leakage | one array column with the well forced to 0 and -0.60 V | 2 s |
 | ref_block | reference alone: start-up, every code, 0, 27 and 70 C | 100 s |
 | pump_block | pump alone: pump-down, weak step, device scan | 5 s |
@@ -93,4 +93,4 @@ The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-l
 | wwb/ | measurements, the device scan and the include generators |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configuration, the copied lock and the pending list |
-| doc/ | design failures and the design review |
+| doc/ | design failures, the design review and the step-limit study (numerics.rst) |
