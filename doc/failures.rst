@@ -274,3 +274,13 @@ minutes it must fit. Three causes:
   (22 minutes at tt). The array now sits only in two short pre-charged pattern
   runs, one at each code; the power-on and the step run on the well lump. The
   bench takes 5.7 minutes at tt.
+
+A settle time against an unsettled reference
+--------------------------------------------
+
+With the 50 ns step limit the system bench at ss met the settle row, 141 us,
+with the well at 0.30 V instead of 0.60 V: VREF was still rising at 180 us, and
+the well, which follows it, happened to stay within 5% of its own window mean.
+The post took that mean as the final level. Now the well's settle time is the
+run's lower bound while VREF is outside its band, and at ss the row is open
+again with the reference's slow start as its cause.

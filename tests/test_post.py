@@ -29,3 +29,37 @@ def test_first_stop_without_a_stop_fails(tmp_path):
     write(tmp_path / "run.txt", time, -0.5 * ones, ones, ones, ones)
     with pytest.raises(measure.MeasureError):
         post.first_stop(tmp_path, "run")
+
+
+def power_on_run(path, vref):
+    """A power-on run whose well reaches 0.60 V at 60 us; VDD ramps to 1.8 V in 10 us."""
+    time = np.linspace(0, 180e-6, 18001)
+    vdd = np.clip(time / 10e-6, 0, 1) * 1.8
+    well = -0.6 * np.clip(time / 60e-6, 0, 1)
+    zero = np.zeros_like(time)
+    write(path / "run.txt", time, well, vdd, vref(time), zero, zero, zero, zero)
+
+
+def figures_of(monkeypatch, path):
+    lines = {}
+    monkeypatch.setattr(post, "print_figure", lambda name, value: lines.__setitem__(name, value))
+    post.power_on(path, "run", 150e-6, 180e-6)
+    return lines
+
+
+def test_power_on_settle_and_reference_start(tmp_path, monkeypatch):
+    # VREF reaches 0.6 V at 40 us; VDD passes 90% at 9 us
+    power_on_run(tmp_path, lambda time: 0.6 * np.clip(time / 40e-6, 0, 1))
+    found = figures_of(monkeypatch, tmp_path)
+    # the well enters its 5% band at 57 us and VREF its 2% band at 39.2 us
+    assert found["settle_us"] == pytest.approx(57 - 9, abs=0.1)
+    assert found["ref_start_us"] == pytest.approx(39.2 - 9, abs=0.1)
+    assert found["depth_v"] == pytest.approx(0.6, abs=1e-4)
+
+
+def test_power_on_well_cannot_settle_before_vref(tmp_path, monkeypatch):
+    # the well is flat from 60 us, but VREF still rises through the settled window
+    power_on_run(tmp_path, lambda time: 0.3 + 0.3 * time / 180e-6)
+    found = figures_of(monkeypatch, tmp_path)
+    assert found["ref_start_us"] == pytest.approx(180 - 9, abs=0.1)
+    assert found["settle_us"] == pytest.approx(180 - 9, abs=0.1)

@@ -38,34 +38,56 @@ def scan_figures(folder):
         print_figure(name, value)
 
 
-def settled_or_bound(label, time, value, start, final, tolerance, stop):
-    """Settle time, or the whole run as a lower bound when the waveform never settled.
+def settled_or_none(time, value, start, final, tolerance, stop):
+    """Settle time, or None when the waveform is still outside its band at the end."""
+    try:
+        return measure.settle_time(time, value, start, final, tolerance, stop)
+    except measure.MeasureError:
+        return None
+
+
+def bound(label, start, stop, why="is still outside its band"):
+    """The whole run as a lower bound of a settle time that the run never reached.
 
     The mean of the settled window is then no final value, so the bound is printed
     with a note and fails any row that it is held to.
     """
-    try:
-        return measure.settle_time(time, value, start, final, tolerance, stop)
-    except measure.MeasureError:
-        print(f"note: {label} is still outside its band at {stop * 1e6:.0f} us; "
-              "its settle time is printed as a lower bound", flush=True)
-        return stop - start
+    print(f"note: {label} {why} at {stop * 1e6:.0f} us; "
+          "its settle time is printed as a lower bound", flush=True)
+    return stop - start
+
+
+def settled_or_bound(label, time, value, start, final, tolerance, stop):
+    """Settle time, or the whole run as a lower bound when the waveform never settled."""
+    found = settled_or_none(time, value, start, final, tolerance, stop)
+    return bound(label, start, stop) if found is None else found
 
 
 def power_on(folder, name, start, stop):
-    """Settled depth, settle time, floor, reference start and ramp figures."""
+    """Settled depth, settle time, floor, reference start and ramp figures.
+
+    The well's level follows VREF, so while VREF is still outside its band the well has
+    not reached its regulated level either, however flat it looks in the window: its
+    settle time is then the same lower bound.
+    """
     time, v = measure.read_wrdata(folder / f"{name}.txt", SYSTEM_NODES)
     t90 = measure.supply_reached(time, v["vdd"])
     depth = -v["well"]
     settled = measure.mean(time, depth, start, stop)
-    print_figure("depth_v", settled)
-    print_figure("settle_us", 1e6 * settled_or_bound(
-        "well", time, depth, t90, settled, 0.05 * abs(settled), stop))
-    print_figure("deepest_v", float(depth[time <= stop].max()))
     vref = measure.mean(time, v["vref"], start, stop)
+    ref_start = settled_or_none(time, v["vref"], t90, vref, 0.02 * abs(vref), stop)
+    well_settle = settled_or_none(time, depth, t90, settled, 0.05 * abs(settled), stop)
+    if ref_start is None:
+        well_settle = bound("well", t90, stop, "follows VREF, which is still outside its band,")
+    elif well_settle is None:
+        well_settle = bound("well", t90, stop)
+    if ref_start is None:
+        ref_start = bound("VREF", t90, stop)
+    print_figure("depth_v", settled)
+    print_figure("settle_us", 1e6 * well_settle)
+    print_figure("deepest_v", float(depth[time <= stop].max()))
     print_figure("vref_v", vref)
-    print_figure("ref_start_us", 1e6 * settled_or_bound(
-        "VREF", time, v["vref"], t90, vref, 0.02 * abs(vref), stop))
+    print_figure("ref_start_us", 1e6 * ref_start)
     ramp_end = measure.supply_reached(time, v["vdd"], 0.999)
     print_figure("ramp_well_max_v", float(v["well"][time <= ramp_end].max()))
 

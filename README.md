@@ -12,23 +12,23 @@ This is the first transistor-level cut. Every analog block is a hand-written SPI
 
 ## Results
 
-All figures come from the schematic. Each comes from `signoff sim signoff/wetwell.toml BENCH --corner C`, one bench at one corner, on this version on this machine. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints.
+All figures come from the schematic, from the run of `.ci/run` on a clean clone of commit 4ac02bc on this machine, which differs from this version only in the system post's settle rule and in text (`signoff run signoff/wetwell.toml`, every corner that a row names), except where a row says otherwise. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | main_tt: settled depth from power-on at tt | 0.57 to 0.63 V | 0.602 V, met | system |
-| main: read errors after power-on | 0 | 0 at tt | system |
-| settle: to within 5% from VDD at 90% | at most 150 us | 117 us at tt | system |
-| ref_start | at most 50 us | 75 us at tt (pending) | system |
+| main: read errors after power-on | 0 | 0 at all five corners | system |
+| settle: to within 5% from VDD at 90% | at most 150 us | 117 us tt, 62 us ff; at ss the well follows a VREF that has not settled by 180 us (pending; the system post read again on the CI run's folders) | system |
+| ref_start | at most 50 us | 75 us tt, 54 us ff, beyond 171 us ss (pending) | system |
 | supply current in regulation at tt | at most 1.0 uA | 0.43 uA, met | supply |
-| ripple with 50 nA added | at most 30 mV | 5.9 mV tt, 4.6 mV ss, 9.9 mV ff | ripple |
+| ripple with 50 nA added | at most 30 mV | 5.9 mV tt, 4.6 mV ss, 10.2 mV ff | ripple |
 | trim span | 0.45 V and 0.75 V | 0.39 to 0.89 V tt, 0.34 to 0.85 V ss, 0.33 to 0.90 V ff | trim |
 | trim step | at most 20 mV | 17.4 mV tt, 25.6 mV ss (pending), 19.8 mV ff | trim |
 | trim_temp: trimmed at 27 C, 0 to 70 C | at most 25 mV | 8.6 mV tt, 20.7 mV ss, 10.9 mV ff | trimtemp |
-| write-read at the -0.45 V and -0.75 V codes | 0 errors | 0 at every corner | extremes |
-| junction and oxide at the span's ends | 2.8 V, 1.98 V | 8.5 to 21 V at a non-physical node of the reference (pending) | extremes |
-| EN falling 5 ns after a CLK edge | 1.98 V oxide, 0.3 V forward, 2.8 V junction | 1.96 V, 0.46 V, 2.75 V at tt (pending) | en_edge |
-| sigma before trim, tt | at most 20 mV | 25.9 mV over 29 of 30 samples in the clean-clone CI run (pending) | mismatch |
+| write-read at the -0.45 V and -0.75 V codes | 0 errors | 0 at all five corners, each with the well pre-charged at its code | extremes |
+| junction and oxide at the span's ends | 2.8 V, 1.98 V | 8.5 to 21.2 V at a non-physical node of the reference (pending) | extremes |
+| EN falling 5 ns after a CLK edge | 1.98 V oxide, 0.3 V forward, 2.8 V junction | 1.76 to 2.20 V, 0.39 to 0.55 V, 2.48 to 2.92 V over the five corners (pending) | en_edge |
+| sigma before trim, tt | at most 20 mV | 26.0 mV over 29 of 30 samples, from their post logs; sample 24 gives no value (pending) | mismatch |
 
 ## Ports
 
@@ -79,7 +79,7 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corne
 | pump_block | pump alone: pump-down, weak step, device scan | 5 s |
 | array_block | array alone at forced well levels: pattern and standby current | 35 s |
 
-`.ci/run` on a clean clone of this version took 36 minutes of wall time and 257 CPU-minutes on 8 cores, more than the 30 minutes that CI aims at, and ended SIGNOFF OPEN with every failure on the pending list.
+`.ci/run` on a clean clone of commit 4ac02bc took 24.6 minutes of wall time and 189 CPU-minutes on 8 cores, 24.4 minutes of it in `signoff run`, and ended SIGNOFF OPEN with every failure on the pending list. The system bench's post was changed after that run, so that the well's settle time counts only once VREF has settled; it was run again on that run's folders, and only the settle figure at ss changed, from 141 us to the 171 us lower bound.
 
 The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-line pulses. It writes the accessed cell to 0 with the row in checkerboard, writes the other 15 column cells to 1, reads 0, writes the accessed cell to 1, writes the other column cells to 0, and reads 1. It then strobes the storage nodes of the 30 other simulated cells. Any wrong read or flipped bit counts as one error.
 
