@@ -265,7 +265,7 @@ minutes it must fit. Three causes:
 
 * Every long deck took ngspice's default step limit, its 10 ns print step. A
   50 ns limit keeps the figures (doc/numerics.rst) and cuts the whole-circuit
-  run from 13 to 8.9 minutes at tt.
+  run from 13 to 8.9 minutes (``signoff sim`` of the system bench at tt, schematic).
 * The device scan's ``let`` commands took about 18 ms each, 90 s for a scan of
   4907 pairs even after a 1 us run: each made a new vector in a plot that held
   every internal node. The scan now reuses one vector, and the runs save only
@@ -273,7 +273,7 @@ minutes it must fit. Three causes:
 * The extremes bench ran the array through a 188 us power-on and a 160 us step
   (22 minutes at tt). The array now sits only in two short pre-charged pattern
   runs, one at each code; the power-on and the step run on the well lump. The
-  bench takes 5.7 minutes at tt.
+  bench takes 5.7 minutes (``signoff sim`` of the extremes bench at tt, schematic).
 
 A settle time against an unsettled reference
 --------------------------------------------

@@ -217,7 +217,7 @@ def main():
         spice.print_figure("level_shallow_v", shallow_level)
         spice.print_figure("level_deep_v", deep_level)
 
-        # power-on and the deep pattern beside the shallow pattern and the step
+        # the four runs, two at a time
         jobs = [power_on_deck(setup, deep), pattern_deck(setup, "shallow", shallow, shallow_level),
                 pattern_deck(setup, "deep", deep, deep_level),
                 step_deck(setup, shallow, deep, shallow_level)]
