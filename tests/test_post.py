@@ -63,3 +63,48 @@ def test_power_on_well_cannot_settle_before_vref(tmp_path, monkeypatch):
     found = figures_of(monkeypatch, tmp_path)
     assert found["ref_start_us"] == pytest.approx(180 - 9, abs=0.1)
     assert found["settle_us"] == pytest.approx(180 - 9, abs=0.1)
+
+
+def test_pattern_error_known_answer_and_garbage():
+    assert post.pattern_error(0.57, 0.60) == pytest.approx(5.0)
+    assert post.pattern_error(0.63, 0.60) == pytest.approx(5.0)
+    assert post.pattern_error(0.30, 0.45) == pytest.approx(33.333, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        post.pattern_error(0.6, 0.0)
+
+
+def test_power_on_pattern_start_against_final_vref(tmp_path, monkeypatch):
+    # the well is at 0.60 V from 60 us and VREF ends at 0.62 V
+    power_on_run(tmp_path, lambda time: 0.62 * np.clip(time / 40e-6, 0, 1))
+    lines = {}
+    monkeypatch.setattr(post, "print_figure", lambda name, value: lines.__setitem__(name, value))
+    post.power_on(tmp_path, "run", 150e-6, 180e-6, pattern_at=170e-6)
+    assert lines["pattern_start_v"] == pytest.approx(0.60, abs=1e-4)
+    assert lines["pattern_error_pct"] == pytest.approx(100 * 0.02 / 0.62, abs=1e-3)
+
+
+SCAN_LOG = """scan oxide xdut.a xdut.b 1.5
+scan oxide xarr.wp1 xarr.in 1.7
+scan junction xdut.a xdut.pwa 2.6
+scan junction xarr.wp1 vdd 1.9
+scan forward xarr.wp1 vdd 0.55
+scan forward xdut.a xdut.nwa 0.21
+scan forward vwell vdd 0.05
+"""
+
+
+def test_scan_figures_print_the_load_apart(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text(SCAN_LOG)
+    lines = {}
+    monkeypatch.setattr(post, "print_figure", lambda name, value: lines.__setitem__(name, value))
+    post.scan_figures(tmp_path, load_apart=True)
+    assert lines == {"oxide_max_v": 1.7, "junction_max_v": 2.6, "fwd_max_v": 0.21,
+                     "fwd_load_max_v": 0.55}
+    lines.clear()
+    post.scan_figures(tmp_path)
+    assert lines["fwd_max_v"] == 0.55 and "fwd_load_max_v" not in lines
+
+
+def test_scan_figures_without_a_log_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.scan_figures(tmp_path, load_apart=True)

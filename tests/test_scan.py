@@ -86,3 +86,21 @@ def test_parse_garbled_and_missing_fail():
         scan.parse(LOG.replace("0.05", "nan"))
     with pytest.raises(scan.ScanError):
         scan.parse("scan oxide a y 1.0\n")
+
+
+def test_generator_pairs_and_load_pairs():
+    assert scan.in_generator("xdut.xpump.xweak.a", "xdut.xpump.xweak.nwa")
+    assert scan.in_generator("xarr.xa.q", "vwell")
+    assert scan.in_generator("vwell", "vdd")
+    assert not scan.in_generator("xarr.xp0.wp1", "vdd")
+    assert not scan.in_generator("clk", "vdd")
+
+
+def test_parse_keeps_chosen_pairs_in_both_orders():
+    lines = ["scan forward xarr.xp0.wp1 vdd 0.55", "scan forward xdut.a xdut.nwa 0.21",
+             "scan forward vwell vdd 0.12", "scan oxide xdut.a xdut.b 1.0",
+             "scan junction xdut.a xdut.b 1.0"]
+    for order in (lines, lines[::-1]):
+        kept, count = scan.parse("\n".join(order) + "\n", scan.in_generator)
+        assert kept["forward"] == (0.21, "xdut.a", "xdut.nwa")
+        assert count == 4

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wwb import codetable, fixture, measure, netlist, pattern, scan, spice
+from wwb import codetable, fixture, measure, netlist, pattern, post, scan, spice
 from wwb.trim import regulate
 
 SHALLOW_TARGET = 0.45
@@ -149,7 +149,7 @@ def worst_of(runs, kind):
     return max(((worst[kind], name) for name, worst in runs), key=lambda item: item[0][0])
 
 
-def report(runs, deep_level):
+def report(runs, levels):
     """Figures of the power-on run, the two pattern runs and the step run.
 
     runs maps each run's name to (folder, figures).
@@ -169,7 +169,9 @@ def report(runs, deep_level):
         (errors,) = spice.require(found, f"errors_{end}")
         time, v = measure.read_wrdata(folder / f"pattern_{end}.txt", NODES)
         spice.print_figure(f"errors_{end}", errors)
-        spice.print_figure(f"{end}_pattern_start_v", float(np.interp(PATTERN_START, time, -v["well"])))
+        at_start = float(np.interp(PATTERN_START, time, -v["well"]))
+        spice.print_figure(f"{end}_pattern_start_v", at_start)
+        spice.print_figure(f"{end}_pattern_error_pct", post.pattern_error(at_start, levels[end]))
 
     # the step on the well lump
     folder, _ = runs["step_shallow_deep"]
@@ -178,21 +180,32 @@ def report(runs, deep_level):
     after = time >= STEP_TIME
     spice.print_figure("step_deepest_v", float(depth[after].max()))
     spice.print_figure("step_end_v", float(depth[-1]))
-    if abs(depth[-1] - deep_level) > 0.05 * deep_level:
-        spice.note(f"the step has not reached the deep code's level {deep_level:.4f} V "
+    if abs(depth[-1] - levels["deep"]) > 0.05 * levels["deep"]:
+        spice.note(f"the step has not reached the deep code's level {levels['deep']:.4f} V "
                    f"within {(STEP_END - STEP_TIME) * 1e6:.0f} us")
 
-    # stress over the four runs
-    scanned = []
+    # stress over the four runs, the load's forward bias apart
+    texts = []
     for name in ("power_on_deep", "pattern_shallow", "pattern_deep", "step_shallow_deep"):
         folder, _ = runs[name]
-        worst, count = scan.parse((folder / f"{name}.log").read_text(errors="replace"))
+        texts.append((name, (folder / f"{name}.log").read_text(errors="replace")))
+    scanned = []
+    for name, text in texts:
+        worst, count = scan.parse(text)
         spice.note(f"{name} run: {count} scanned pairs")
         scanned.append((name, worst))
-    for kind, figure in (("junction", "junction_max_v"), ("oxide", "oxide_max_v"),
-                         ("forward", "fwd_max_v")):
+    for kind, figure in (("junction", "junction_max_v"), ("oxide", "oxide_max_v")):
         (value, plus, minus), run = worst_of(scanned, kind)
         spice.note(f"{kind} worst {value:.4f} V from {plus} to {minus} in the {run} run")
+        spice.print_figure(figure, value)
+    parts = (("generator and well", scan.in_generator, "fwd_max_v"),
+             ("load and drivers", lambda plus, minus: not scan.in_generator(plus, minus),
+              "fwd_load_max_v"))
+    for label, keep, figure in parts:
+        kept = [(name, scan.parse(text, keep)[0]) for name, text in texts]
+        (value, plus, minus), run = worst_of(kept, "forward")
+        spice.note(f"forward worst {value:.4f} V of the {label} from {plus} to {minus} "
+                   f"in the {run} run")
         spice.print_figure(figure, value)
 
 
@@ -222,7 +235,8 @@ def main():
                 pattern_deck(setup, "deep", deep, deep_level),
                 step_deck(setup, shallow, deep, shallow_level)]
         done = spice.run_all(setup, jobs, workers=2)
-        report({name: result for (name, _), result in zip(jobs, done)}, deep_level)
+        report({name: result for (name, _), result in zip(jobs, done)},
+               {"shallow": shallow_level, "deep": deep_level})
     except (spice.SpiceError, measure.MeasureError, scan.ScanError,
             netlist.NetlistError) as error:
         return spice.fail(error)

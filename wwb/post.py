@@ -24,17 +24,35 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def scan_figures(folder):
-    """Largest oxide, junction and forward-bias voltage from the run's log."""
+def scan_figures(folder, load_apart=False):
+    """Largest oxide, junction and forward-bias voltage from the run's log.
+
+    With load_apart, the forward bias of the generator and the well's junctions is
+    fwd_max_v, and that of the load's periphery and the bench's drivers fwd_load_max_v.
+    """
     log = folder / "run.log"
     if not log.is_file():
         raise measure.MeasureError(f"{log} is missing")
-    worst, count = scan.parse(log.read_text(errors="replace"))
-    for kind, name in (("oxide", "oxide_max_v"), ("junction", "junction_max_v"),
-                       ("forward", "fwd_max_v")):
+    text = log.read_text(errors="replace")
+    worst, count = scan.parse(text)
+    kinds = [("oxide", "oxide_max_v"), ("junction", "junction_max_v")]
+    if not load_apart:
+        kinds.append(("forward", "fwd_max_v"))
+    for kind, name in kinds:
         value, plus, minus = worst[kind]
         print(f"note: {kind} worst {value:.4f} V from {plus} to {minus} over {count} pairs",
               flush=True)
+        print_figure(name, value)
+    if not load_apart:
+        return
+    parts = (("generator and well", scan.in_generator, "fwd_max_v"),
+             ("load and drivers", lambda plus, minus: not scan.in_generator(plus, minus),
+              "fwd_load_max_v"))
+    for label, keep, name in parts:
+        found, pairs = scan.parse(text, keep)
+        value, plus, minus = found["forward"]
+        print(f"note: forward worst {value:.4f} V from {plus} to {minus} over {pairs} pairs "
+              f"of the {label}", flush=True)
         print_figure(name, value)
 
 
@@ -63,7 +81,14 @@ def settled_or_bound(label, time, value, start, final, tolerance, stop):
     return bound(label, start, stop) if found is None else found
 
 
-def power_on(folder, name, start, stop):
+def pattern_error(depth_at_start, level):
+    """Distance of the well at the pattern's start from its regulated level, in percent."""
+    if not level > 0:
+        raise measure.MeasureError(f"regulated level {level} is not a depth")
+    return 100.0 * abs(depth_at_start - level) / level
+
+
+def power_on(folder, name, start, stop, pattern_at=None):
     """Settled depth, settle time, floor, reference start and ramp figures.
 
     The well's level follows VREF, so while VREF is still outside its band the well has
@@ -90,6 +115,12 @@ def power_on(folder, name, start, stop):
     print_figure("ref_start_us", 1e6 * ref_start)
     ramp_end = measure.supply_reached(time, v["vdd"], 0.999)
     print_figure("ramp_well_max_v", float(v["well"][time <= ramp_end].max()))
+    if pattern_at is not None:
+        # VREF at the end of the run is the level that the loop regulates the well to
+        level = float(v["vref"][-1])
+        at_start = float(np.interp(pattern_at, time, depth))
+        print_figure("pattern_start_v", at_start)
+        print_figure("pattern_error_pct", pattern_error(at_start, level))
 
 
 def regulated(folder, name, stops):
@@ -124,6 +155,9 @@ def main(argv=None):
     one.add_argument("--window", nargs=2, type=float, required=True,
                      metavar=("START", "STOP"), help="settled window in s")
     one.add_argument("--scan", action="store_true", help="also read the device scan")
+    one.add_argument("--pattern-at", type=float, help="start of the write-read pattern in s")
+    one.add_argument("--load-apart", action="store_true",
+                     help="print the load's forward bias apart from the generator's")
     two = sub.add_parser("regulated", help="a run from a pre-charged well")
     two.add_argument("name", help="wrdata file stem")
     two.add_argument("--stops", type=int, default=2, help="pump stops to wait for")
@@ -136,13 +170,13 @@ def main(argv=None):
     try:
         folder = run_folder()
         if args.kind == "power_on":
-            power_on(folder, args.name, *args.window)
+            power_on(folder, args.name, *args.window, pattern_at=args.pattern_at)
         elif args.kind == "regulated":
             regulated(folder, args.name, args.stops)
         elif args.kind == "first_stop":
             first_stop(folder, args.name)
         if args.kind == "scan" or getattr(args, "scan", False):
-            scan_figures(folder)
+            scan_figures(folder, getattr(args, "load_apart", False))
     except (measure.MeasureError, scan.ScanError) as error:
         print(f"post: {error}", file=sys.stderr, flush=True)
         return 1

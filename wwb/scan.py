@@ -83,8 +83,24 @@ def save_lines(lines, per_line=12):
     return ["save " + " ".join(nodes[i:i + per_line]) for i in range(0, len(nodes), per_line)]
 
 
-def parse(text):
-    """Worst value and pair of each kind from a run's log."""
+GENERATOR = "xdut."
+WELL = "vwell"
+
+
+def in_generator(plus, minus):
+    """True for a pair of the generator's own devices or of any junction to the well.
+
+    Every other pair belongs to the load's periphery or the bench's drivers, whose
+    figures are printed apart.
+    """
+    return any(node.startswith(GENERATOR) or node == WELL for node in (plus, minus))
+
+
+def parse(text, keep=None):
+    """Worst value and pair of each kind from a run's log.
+
+    keep, when given, chooses the pairs that count; every line is still read and checked.
+    """
     worst = {}
     count = 0
     for line in text.splitlines():
@@ -100,6 +116,8 @@ def parse(text):
             raise ScanError(f"scan value is no number: {line!r}") from error
         if number != number:
             raise ScanError(f"scan value is not a number: {line!r}")
+        if keep is not None and not keep(plus, minus):
+            continue
         count += 1
         if kind not in worst or number > worst[kind][0]:
             worst[kind] = (number, plus, minus)
