@@ -126,6 +126,9 @@ XL1 VSS VDD VDD VSS VDD VDD VDD VSS VWELL wwb_array_lump cells=112
 * 100 pF at 0.60 V depth and 1.80 V, as a 4.52e5 um2 well would give.
 * The bottom area is folded into the perimeter, because the kit card's series
 * resistance scales as 1/area and at that area its round-off puts tens of mA on VWELL.
+* The perimeter card's saturation current (jsw) is then 45% of what the area card (js)
+* gives a 4.52e5 um2 well, 2.9 pA against 6.6 pA at 27 C, so the lump leaks about 0.7 nA
+* less than a real well at 70 C.
 XWELL VWELL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98e5
 .ends wwb_array
 

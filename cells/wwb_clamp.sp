@@ -46,8 +46,10 @@ XNP GP HOLD VWELL VWELL sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.
 XMP VSS GP VWELL VWELL sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ramp diode
-* short and wide: carries the 40 uA of ramp coupling below 0.5 V before VDD can drive any gate, and is off at zero VGS once the well is below VSS
-XMD VSS VWELL VWELL VWELL sky130_fd_pr__nfet_01v8 l=0.15 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ten 20 um fingers: the 32 uA that a 10 us ramp couples through the array's 200 pF at ss and 0 C
+* stop the well at 0.46 V, where 20 um let it reach 0.54 V; off at zero VGS once the well is
+* below VSS, 64 pA at ff, 70 C and a depth of 0.75 V
+XMD VSS VWELL VWELL VWELL sky130_fd_pr__nfet_01v8 l=0.15 w=200 ad=32 as=32 pd=230 ps=230
 
 * p-well at VWELL in the pump deep n-well, 24 by 14 um
 * bottom area folded into the perimeter: the kit card's series resistance goes as 1/area and breaks the transient

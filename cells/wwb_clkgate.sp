@@ -77,6 +77,12 @@ XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNA Y A M VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNB M B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* stack node capacitor
+* When both inputs fall together, the top device's channel charge pulls the floating stack node
+* 0.38 V below VSS at ss (0.44 V in the system bench), forward-biasing its junction. A 2/1 nfet
+* gate on the node accumulates as the node dips, adds 17 fF and holds the dip near 0.11 V; a
+* pfet gate to VDD would put VDD plus the dip on its oxide.
+XCM VSS M VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends wwb_clkgate_nand2
 
 * three-input nand
@@ -88,6 +94,9 @@ XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 XNA Y A M1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNB M1 B M2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNC M2 C VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* stack node capacitors, as in the two-input nand
+XCM1 VSS M1 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCM2 VSS M2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends wwb_clkgate_nand3
 
 * transmission gate, on while ON is high and ONB low

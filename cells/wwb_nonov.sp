@@ -46,6 +46,11 @@ XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNA Y A M VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNB M B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* stack node capacitor
+* The top device's channel charge pulls the floating stack node below VSS when both inputs fall
+* together; a 4/1 nfet gate that accumulates as the node dips, twice the clock gate's for
+* devices twice as wide, holds the dip.
+XCM VSS M VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends wwb_nonov_nand2
 
 * dead-time delay, two long-channel stages so both edges see one rise and one fall
