@@ -7,7 +7,7 @@ CONFIG := signoff/wetwell.toml
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen sim test pytest signoff pending clean
+.PHONY: all gen sim test pytest signoff pending ramps clean
 
 all: gen
 
@@ -35,6 +35,21 @@ gen: $(SCANS)
 sim: gen
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 	$(SIGNOFF) sim $(CONFIG) supply --corner tt
+
+# power-on at both ends of the supported VDD ramp range, tt and ss side by side, outside CI
+RAMP_TIMES := 5e-6 1e-3
+RAMP_CORNERS := tt ss
+
+ramps:
+	@mkdir -p build/ramps
+	@for corner in $(RAMP_CORNERS); do \
+	  ( for ramp in $(RAMP_TIMES); do \
+	      echo "ramps: $$corner, $$ramp s ramp, started"; \
+	      $(SIGNOFF) sim benches/ramps.toml ramp --corner $$corner --at ramp=$$ramp \
+	        > build/ramps/$$corner-$$ramp.log 2>&1 || echo "ramps: $$corner, $$ramp s ramp failed"; \
+	      grep -h "^ramp $$corner" build/ramps/$$corner-$$ramp.log || true; \
+	    done ) & \
+	done; wait
 
 pytest:
 	$(PYTHON) -m pytest -q tests

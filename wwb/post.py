@@ -88,7 +88,19 @@ def pattern_error(depth_at_start, level):
     return 100.0 * abs(depth_at_start - level) / level
 
 
-def power_on(folder, name, start, stop, pattern_at=None):
+def ref_ok_figures(time, v, t90, vref):
+    """Time at which REF_OK rises, from VDD at 90%, and VREF's error at that moment."""
+    level = 0.5 * float(v["vdd"][-1])
+    above = np.nonzero(v["ref_ok"] > level)[0]
+    if above.size == 0:
+        raise measure.MeasureError("REF_OK never rises")
+    rise = float(time[above[0]])
+    error = 100.0 * abs(float(np.interp(rise, time, v["vref"])) - vref) / abs(vref)
+    print_figure("refok_us", 1e6 * (rise - t90))
+    print_figure("refok_error_pct", error)
+
+
+def power_on(folder, name, start, stop, pattern_at=None, from_supply=False, ref_ok=False):
     """Settled depth, settle time, floor, reference start and ramp figures.
 
     The well's level follows VREF, so while VREF is still outside its band the well has
@@ -97,6 +109,11 @@ def power_on(folder, name, start, stop, pattern_at=None):
     """
     time, v = measure.read_wrdata(folder / f"{name}.txt", SYSTEM_NODES)
     t90 = measure.supply_reached(time, v["vdd"])
+    if from_supply:
+        start, stop = start + t90, stop + t90
+    if stop > time[-1] * (1 + 1e-9):
+        raise measure.MeasureError(f"the run ends at {time[-1] * 1e6:.1f} us, before the "
+                                   f"settled window's end at {stop * 1e6:.1f} us")
     depth = -v["well"]
     settled = measure.mean(time, depth, start, stop)
     vref = measure.mean(time, v["vref"], start, stop)
@@ -121,6 +138,8 @@ def power_on(folder, name, start, stop, pattern_at=None):
         at_start = float(np.interp(pattern_at, time, depth))
         print_figure("pattern_start_v", at_start)
         print_figure("pattern_error_pct", pattern_error(at_start, level))
+    if ref_ok:
+        ref_ok_figures(time, v, t90, vref)
 
 
 def regulated(folder, name, stops):
@@ -156,6 +175,9 @@ def main(argv=None):
                      metavar=("START", "STOP"), help="settled window in s")
     one.add_argument("--scan", action="store_true", help="also read the device scan")
     one.add_argument("--pattern-at", type=float, help="start of the write-read pattern in s")
+    one.add_argument("--from-supply", action="store_true",
+                     help="the window counts from VDD at 90%% of its final value")
+    one.add_argument("--ref-ok", action="store_true", help="also time REF_OK against VREF")
     one.add_argument("--load-apart", action="store_true",
                      help="print the load's forward bias apart from the generator's")
     two = sub.add_parser("regulated", help="a run from a pre-charged well")
@@ -170,7 +192,8 @@ def main(argv=None):
     try:
         folder = run_folder()
         if args.kind == "power_on":
-            power_on(folder, args.name, *args.window, pattern_at=args.pattern_at)
+            power_on(folder, args.name, *args.window, pattern_at=args.pattern_at,
+                     from_supply=args.from_supply, ref_ok=args.ref_ok)
         elif args.kind == "regulated":
             regulated(folder, args.name, args.stops)
         elif args.kind == "first_stop":
