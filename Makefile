@@ -7,7 +7,7 @@ CONFIG := signoff/wetwell.toml
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen sim test pytest signoff pending ramps clean
+.PHONY: all gen sim test pytest signoff pending ramps crossings clean
 
 all: gen
 
@@ -51,7 +51,21 @@ ramps:
 	    done ) & \
 	done; wait
 
-pytest:
+# each block's shortest bench and the system bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_high ff_hot_low ss_high_passives ff_low_passives
+CROSSING_BENCHES := ref_block comp_block pump_block array_block en_edge system
+
+crossings: gen
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  ( for bench in $(CROSSING_BENCHES); do \
+	      echo "crossings: $$bench at $$corner started"; \
+	      $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner \
+	        > build/crossings/$$corner-$$bench.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
+	      grep -h "^row \|^$$bench $$corner" build/crossings/$$corner-$$bench.log || true; \
+	    done ) & \
+	done; wait
+
 	$(PYTHON) -m pytest -q tests
 
 signoff: gen
