@@ -284,3 +284,41 @@ the well, which follows it, happened to stay within 5% of its own window mean.
 The post took that mean as the final level. Now the well's settle time is the
 run's lower bound while VREF is outside its band, and at ss the row is open
 again with the reference's slow start as its cause.
+
+Well lifted by a fast VDD ramp
+------------------------------
+
+During a 10 us ramp the array's 200 pF from deep n-well to p-well couples
+about 32 uA into the well before any gate of the clamp has drive, and only the
+ramp diode carried it. At ss and 0 C its threshold let the well reach 0.531 V
+in the system bench (clean-clone CI run of 4ac02bc, schematic), past the 0.5 V
+limit of the ramp. The diode is now ten 20 um fingers instead of one. A
+development deck of the clamp alone with the well lump at ss, 0 C and 1.62 V
+gives 0.538 V with the old diode and 0.464 V with the new one on a 10 us ramp,
+and 0.485 V on a 5 us ramp (schematic). At ff, 70 C and a depth of 0.75 V
+the wider diode leaks 64 pA.
+
+Stack nodes below VSS
+---------------------
+
+Once the array's periphery was printed apart, the generator's worst forward
+bias in the system bench was a nand's stack node, 0.44 V below VSS at tt
+(clock gate X16, clean-clone CI run of 4ac02bc). When both inputs fall together
+the top device turns off with its channel charge, which the floating node
+between the two nfets takes; a development deck of one nand gave 0.38 V at ss.
+Every nand of the clock gate and the non-overlap generator now has an nfet
+gate on each stack node, which accumulates as the node dips and holds it near
+0.11 V. A pfet gate to VDD was tried first and dropped, because the dip would
+add to VDD across its oxide. The EN edge bench at tt (``signoff sim``,
+schematic) shows 0.16 V at most on a stack node, where it showed 0.42 V.
+
+Code table at ff
+----------------
+
+The first trim bench measured each code's trip in a 20 us window of one long
+run, and at ff its even codes tripped early, so that codes 30 and 31 lay 96 mV
+apart. With every code's VREF taken from an operating point, the clean-clone
+CI run of 4ac02bc (schematic) gives steps of 17.5 to 19.8 mV at ff, 18.4 mV on
+average over the even and over the odd steps alike, and one 15.4 mV step where
+bit 4 switches. The alternation was VREF still settling in its window, not the
+circuit.
