@@ -142,3 +142,117 @@ from the schematic ``ref_block`` bench at tt, ss and ff.
        close to PTAT.
      - ``ref_block`` drift at codes 8 and 20; ``trimtemp`` (row
        ``trim_temp``).
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was reviewed from its netlists and from reruns
+of its benches. Each finding below names the bench and row that now cover it;
+the figures are in the README's results and in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The reference starts in 338 us at ss and 302 us at sf, and codes 0 to
+       3 take 0.6 to 1 ms to settle, so settle, ref_start and ripple fail at
+       ss.
+     - serious
+     - ``wwb_ref`` redesigned for speed within 150 nA.
+     - ``ref_block`` (rows on start, one-code and span steps and current);
+       ``system`` (rows ``settle``, ``ref_start``).
+   * - R2
+     - REF_OK rises before VDD reaches 90%, long before VREF is valid.
+     - serious
+     - REF_OK only once VREF is within 5% of its settled value.
+     - ``ref_block`` (VREF error at the REF_OK edge); ``make ramps`` at 5 us
+       and 1 ms ramps (``refok_error_pct``).
+   * - R3
+     - The trim bench's 20 us windows leave VREF unsettled, with no value at
+       tt and ss and an even-odd alternation at ff.
+     - serious
+     - Every code's trip is taken with VREF from an operating point.
+     - ``trim`` (rows ``trim_shallow``, ``trim_deep``, ``trim_step``); the
+       alternation is shown to be settling in ``doc/failures.rst``.
+   * - R4
+     - Sigma is 25 to 26 mV, mostly the comparator's offset behind a first
+       stage with a gain of about 2; one sample gives no figure.
+     - serious
+     - Block mismatch benches with their own rows; comparator and reference
+       redesigned toward their budgets.
+     - ``comp_mismatch``, ``sense_comp_mismatch``, ``ref_mismatch`` and
+       ``mismatch`` (row ``sigma``).
+   * - R5
+     - A non-physical 9 V solution at a floating node of the reference's
+       triode chain hides every junction and oxide figure of the scans.
+     - serious
+     - Mended in ``wwb_ref``; project rows on the system scan.
+     - ``ref_block`` (internal nodes above VDD); ``system`` (rows
+       ``system_junction``, ``system_oxide``); ``extremes`` (rows
+       ``junction``, ``oxide``).
+   * - R6
+     - At ss and sf the pattern was read with the well at 0.35 V and 0.11 V.
+     - serious
+     - The depth at the pattern's start is printed and held within 5% of the
+       regulated level.
+     - ``system`` (row ``system_pattern_depth``); ``extremes`` (rows
+       ``extremes_pattern_shallow``, ``extremes_pattern_deep``).
+   * - R7
+     - The forward-bias figure is worst at the array's write driver, a node
+       of the load, and hides the pump's own rising-edge forward bias.
+     - serious
+     - The row holds the generator and the well's junctions; the load's
+       figure is printed apart (``fwd_load_max_v``). Stack nodes of the
+       nands no longer dip below VSS.
+     - ``system`` (row ``system_forward``); ``extremes`` (row
+       ``extremes_forward``); ``pump_block`` (row ``pump_block_forward``).
+   * - R8
+     - The perimeter-only well card carries 45% of the kit's saturation
+       current for the well's area.
+     - minor
+     - Stated with the load in ``array/wwb_array.sp`` and the README.
+     - the kit card's js and jsw.
+   * - R9
+     - The comparator's 0.6 to 0.8 us delay was not listed; the crossings
+       row named clock-domain crossings.
+     - minor
+     - Both listed in ``signoff/pending`` as they are.
+     - ``comp_block`` (delay row); ``make crossings``.
+   * - C1, C2
+     - The code where the PTAT term balances moves with the corner, so a
+       corner trimmed away from it drifts beyond 25 mV.
+     - serious
+     - The drift is held at the code each of tt, ss and ff trims to.
+     - ``ref_block`` (drift at each corner's trimmed code); ``trimtemp``
+       (row ``trim_temp``).
+   * - C3
+     - A clamp n-well switched by a pfet gated at VSS turns on after the
+       clamp, so the p+ conducts first (0.45 to 0.56 V).
+     - serious
+     - Not mended yet; listed in ``signoff/pending``.
+     - ``pump_block`` (row ``pump_block_forward``); ``system_forward``.
+   * - C4
+     - A fast VDD ramp lifts the well past 0.5 V at ss before the clamp has
+       gate drive.
+     - serious
+     - The clamp's ramp diode is ten times wider; the supported ramp range
+       is stated and run at both ends.
+     - ``system`` (row ``system_ramp_well``); ``extremes`` (row
+       ``extremes_ramp_well``); ``make ramps``.
+   * - C5
+     - The largest trim step at ff and 70 C reaches 20.6 mV.
+     - minor
+     - Each corner is judged at its own temperature, with the ff step under
+       18 mV as a block row.
+     - ``trim`` (row ``trim_step`` at ff); ``ref_block`` (step rows).
+   * - C6
+     - A 0.3 pF weak half at high MIM moves an 80 pF well 6.5 mV a transfer.
+     - minor
+     - The weak half is 0.25 pF.
+     - ``ripple`` (row ``ripple`` at ff).
