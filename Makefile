@@ -1,13 +1,14 @@
 # wetwell-bias: benches, measurements and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wetwell.toml
 
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen sim test pytest signoff pending clean
+.PHONY: all gen layout sim test pytest signoff pending clean
 
 all: gen
 
@@ -15,7 +16,7 @@ all: gen
 build/scan/system.inc: benches/system.sp $(wildcard cells/*.sp array/*.sp) $(PATTERNS) wwb/scan.py wwb/netlist.py
 	$(PYTHON) -m wwb.scan benches/system.sp --out $@ --forward-from 9e-6
 
-build/scan/pump_block.inc: benches/pump_block.sp cells/wwb_pump.sp wwb/scan.py wwb/netlist.py
+build/scan/pump_block.inc: benches/pump_block.sp cells/wwb_pump.sp cells/wwb_pump_core.sp wwb/scan.py wwb/netlist.py
 	$(PYTHON) -m wwb.scan benches/pump_block.sp --out $@ --under xdut
 
 build/scan/en_edge.inc: benches/en_edge.sp $(wildcard cells/*.sp) wwb/scan.py wwb/netlist.py
@@ -30,6 +31,12 @@ build/scan/en_edge.save.inc: build/scan/en_edge.inc
 	grep -o 'v([^)]*)' $< | sort -u | xargs -n 12 echo save > $@
 
 gen: $(SCANS)
+
+# pump layout, drawn by klayout.db
+build/layout/wwb_pump.gds: layout/wwb_pump.py
+	$(PYTHON_EXE) layout/wwb_pump.py $@
+
+layout: build/layout/wwb_pump.gds
 
 # whole circuit at typical
 sim: gen
