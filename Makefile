@@ -8,7 +8,7 @@ CONFIG := signoff/wetwell.toml
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen layout sim test pytest signoff pending clean
+.PHONY: all gen layout picture sim test pytest signoff pending clean
 
 all: gen
 
@@ -37,6 +37,10 @@ build/layout/wwb_pump.gds: layout/wwb_pump.py
 	$(PYTHON_EXE) layout/wwb_pump.py $@
 
 layout: build/layout/wwb_pump.gds
+
+# layout picture for the documents
+picture: build/layout/wwb_pump.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/wwb_pump.gds doc/layout_pump.png
 
 # whole circuit at typical
 sim: gen

@@ -21,6 +21,7 @@ XTLN tl tlo 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 
 * generator and the well lump of the array, without its cells
 .include cells/wwb_top.sp
+.include cells/wwb_pump.sp
 XDUT vdd 0 clk en tl th th tl th vwell wwb_top
 * 100 pF at 0.60 V depth and 1.80 V, the bottom area folded into the perimeter as in the array
 XWELL vwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98e5

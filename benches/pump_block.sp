@@ -19,6 +19,7 @@ XD3 s1s ph1s vdd 0 drive_strong
 XD4 s2s ph2s vdd 0 drive_strong
 
 * device under test
+.include cells/wwb_pump.sp
 XDUT ph1w ph2w ph1s ph2s vwell 0 wwb_pump
 
 * well lump, about 100 pf at a depth of 0.60 v

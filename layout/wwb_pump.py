@@ -110,18 +110,20 @@ def mos(frame, u0, width, length, left, gate, right):
 
 
 def group(frame, devices, tie_net, well):
-    """A row of MOS beside one well tap strip; returns the row's far u and v."""
-    height = max(max(d[0] for d in devices), 1.0)
-    frame.rect("tap", -0.71, 0, -0.30, height)
-    contact_column(frame, -0.59, 0.12, height - 0.12, tie_net)
+    """A row of MOS beside one well tap; returns the row's far u and the diffusion boxes."""
+    height = max(d[0] for d in devices)
+    frame.rect("tap", -0.71, 0, -0.30, 1.0)
+    contact_column(frame, -0.59, 0.12, 0.88, tie_net)
+    boxes = [(-0.71, 0, -0.30, 1.0)]
     u = 0.0
     for width, length, left, gate, right in devices:
+        boxes.append((u, 0, u + 0.58 + length, width))
         u = mos(frame, u, width, length, left, gate, right)
     end = u - 0.70
     tie_implant, device_implant = ("psdm", "nsdm") if well == "p" else ("nsdm", "psdm")
-    frame.rect(tie_implant, -0.86, -0.15, -0.15, height + 0.15)
+    frame.rect(tie_implant, -0.86, -0.15, -0.15, 1.15)
     frame.rect(device_implant, -0.15, -0.15, end + 0.15, height + 0.15)
-    return end + 0.5, height
+    return end + 0.5, boxes
 
 
 # floorplan: columns from left, mirror axis at x = 0
@@ -177,7 +179,7 @@ for half, side, cx, sx in COLUMNS:
         (0.42, 0.15, net("X"), net("Y"), local["PW"]),
         (size["bulk"], 1.0, "VWELL", net("X"), local["PW"]),
     ]
-    far_u, far_v = group(frame, p_devices, local["PW"], "p")
+    far_u, boxes = group(frame, p_devices, local["PW"], "p")
     holes.append(box(frame.px(-1.11), Y_HOLE, frame.px(far_u + 0.3), HOLE_TOP))
 
     # clamp and n-well switches in their own n-well
@@ -187,9 +189,16 @@ for half, side, cx, sx in COLUMNS:
         (0.42, 0.15, net("X"), "VSS", local["NW"]),
         (size["bulk"], 1.0, "VSS", net("X"), local["NW"]),
     ]
-    far_u, far_v = group(frame, n_devices, local["NW"], "n")
-    nwell_region.insert(box(frame.px(-1.0), frame.py(-0.4), frame.px(far_u + 0.2),
-                            frame.py(far_v + 0.4)).to_itype(layout.dbu))
+    far_u, boxes = group(frame, n_devices, local["NW"], "n")
+
+    # Follow the tall clamp with the n-well instead of one rectangle over the row, because
+    # Magic extracts 0.12 fF/um2 from the well to the substrate and the well must follow its node.
+    clamp_well = db.Region()
+    for u1, v1, u2, v2 in boxes:
+        grown = box(frame.px(u1 - 0.4), frame.py(v1 - 0.4), frame.px(u2 + 0.4), frame.py(v2 + 0.4))
+        clamp_well.insert(grown.to_itype(layout.dbu))
+    closing = int(0.7 / layout.dbu)
+    nwell_region.insert(clamp_well.merged().sized(closing).sized(-closing))
     column_span[own] = sorted((frame.px(-1.2), frame.px(far_u + 0.4)))
 
     # flying capacitor, top plate on met4 and bottom plate on met3

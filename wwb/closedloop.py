@@ -20,7 +20,7 @@ def body(code, start_depth, stop_time, load=None):
     lines = ["VDD vdd 0 {vdd}"]
     lines += fixture.clock_and_enable()
     lines += fixture.trim_drivers(code)
-    lines += [".include $ROOT/cells/wwb_top.sp", fixture.TOP, fixture.WELL_LUMP]
+    lines += [".include $ROOT/cells/wwb_top.sp", ".include $ROOT/cells/wwb_pump.sp", fixture.TOP, fixture.WELL_LUMP]
     if load:
         lines.append(f"ILOAD vwell 0 -{load:g}")
     lines += [

@@ -59,7 +59,7 @@ def circuit(supply_lines, trim_lines, t0):
     lines = list(supply_lines)
     lines += fixture.clock_and_enable()
     lines += trim_lines
-    lines += [".include $ROOT/cells/wwb_top.sp", fixture.TOP, fixture.ARRAY]
+    lines += [".include $ROOT/cells/wwb_top.sp", ".include $ROOT/cells/wwb_pump.sp", fixture.TOP, fixture.ARRAY]
     lines += pattern.stimulus(t0, "xarr", "vdrv", "0", save_strobes=False)
     return lines
 
@@ -83,7 +83,7 @@ def lump_circuit(supply_lines, trim_lines):
     lines = list(supply_lines)
     lines += fixture.clock_and_enable()
     lines += trim_lines
-    lines += [".include $ROOT/cells/wwb_top.sp", fixture.TOP, fixture.WELL_LUMP]
+    lines += [".include $ROOT/cells/wwb_top.sp", ".include $ROOT/cells/wwb_pump.sp", fixture.TOP, fixture.WELL_LUMP]
     return lines
 
 
