@@ -42,7 +42,7 @@ def label(layer, text, x, y):
     top.shapes(index[layer]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
 
-def cut_row(layer, size, pitch, start, stop):
+def cut_row(size, pitch, start, stop):
     """Centres of as many cuts of the given size as fit between start and stop."""
     count = max(1, int((stop - start - size) / pitch + 1e-9) + 1)
     first = (start + stop) / 2 - ((count - 1) * pitch) / 2
@@ -65,7 +65,7 @@ class Frame:
         rect(layer, self.px(u1), self.py(v1), self.px(u2), self.py(v2))
 
 
-# track centres and their stubs, filled in while devices are placed
+# met1 stubs, drawn once every track is placed
 stubs = []
 
 
@@ -77,13 +77,13 @@ def stub(frame, u1, u2, v_far, net):
 def contact_column(frame, u1, v1, v2, net):
     """Licons, li and mcons over a strip of diffusion or tap, with its met1 stub."""
     u2 = u1 + 0.17
-    for v in cut_row("licon", 0.17, 0.34, v1, v2):
+    centres = cut_row(0.17, 0.34, v1, v2)
+    for v in centres:
         frame.rect("licon", u1, v - 0.085, u2, v + 0.085)
-    centres = cut_row("licon", 0.17, 0.34, v1, v2)
     li_lo = centres[0] - 0.165
     li_hi = max(centres[-1] + 0.165, li_lo + 0.45)
     frame.rect("li", u1, li_lo, u2, li_hi)
-    mcons = cut_row("mcon", 0.17, 0.36, li_lo, li_hi)
+    mcons = cut_row(0.17, 0.36, li_lo, li_hi)
     for v in mcons:
         frame.rect("mcon", u1, v - 0.085, u2, v + 0.085)
     frame.rect("met1", u1 - 0.045, mcons[0] - 0.145, u2 + 0.045, mcons[-1] + 0.145)
@@ -98,7 +98,8 @@ def mos(frame, u0, width, length, left, gate, right):
     contact_column(frame, u0 + 0.065, 0.06, width - 0.06, left)
     contact_column(frame, u0 + 0.345 + length, 0.06, width - 0.06, right)
 
-    # gate contact on a poly run below the channel end
+    # Contact the gate beside the right diffusion, so that the three stubs of a device
+    # run to the channel side by side.
     gate_u = diff_end + 0.25
     frame.rect("poly", u0 + 0.29, -0.47, gate_u + 0.25, -0.20)
     frame.rect("licon", gate_u, -0.42, gate_u + 0.17, -0.25)
@@ -126,7 +127,7 @@ def group(frame, devices, tie_net, well):
     return end + 0.5, boxes
 
 
-# floorplan: columns from left, mirror axis at x = 0
+# set out the columns, mirrored about x = 0
 HALVES = {
     "S": {"cap": 17.0, "transfer": 2.5, "bulk": 2.0, "clamp": 12.0, "phase": ("PH1S", "PH2S")},
     "W": {"cap": 10.8, "transfer": 1.0, "bulk": 1.0, "clamp": 5.0, "phase": ("PH1W", "PH2W")},
@@ -143,7 +144,8 @@ COLUMNS = [
 ]
 GROUP_OFFSET = 2.6
 
-# vertical plan
+# Give every node a track for the p-well row above and one for the clamp row below, so
+# that stubs from the two rows never overlap; the node's met3 riser joins both tracks.
 Y_CLAMP = 13.3
 PITCH = 0.6
 lower = ["NW", "VSS", "WB_lo", "WA_lo", "SB_lo", "SA_lo"]
@@ -172,7 +174,7 @@ for half, side, cx, sx in COLUMNS:
 
     local = {"PW": "PW_" + own, "NW": "NW_" + own}
 
-    # transfer switch and p-well switches in their isolated p-well
+    # place the transfer switch and p-well switches in their isolated p-well
     frame = Frame(cx - sx * GROUP_OFFSET, Y_DIFF, sx, +1)
     p_devices = [
         (size["transfer"], 0.15, net("X"), net("Y"), "VWELL"),
@@ -182,7 +184,7 @@ for half, side, cx, sx in COLUMNS:
     far_u, boxes = group(frame, p_devices, local["PW"], "p")
     holes.append(box(frame.px(-1.11), Y_HOLE, frame.px(far_u + 0.3), HOLE_TOP))
 
-    # clamp and n-well switches in their own n-well
+    # place the clamp and n-well switches in their own n-well
     frame = Frame(cx - sx * GROUP_OFFSET, Y_CLAMP - 0.4, sx, -1)
     n_devices = [
         (size["clamp"], 0.15, net("X"), net("Y"), "VSS"),
@@ -201,18 +203,18 @@ for half, side, cx, sx in COLUMNS:
     nwell_region.insert(clamp_well.merged().sized(closing).sized(-closing))
     column_span[own] = sorted((frame.px(-1.2), frame.px(far_u + 0.4)))
 
-    # flying capacitor, top plate on met4 and bottom plate on met3
+    # draw the flying capacitor, top plate on met4 and bottom plate on met3
     cap = size["cap"]
     capm = box(cx - cap / 2, Y_PLATE + 0.14, cx + cap / 2, Y_PLATE + 0.14 + cap)
     rect("capm", capm.left, capm.bottom, capm.right, capm.top)
     rect("met4", capm.left, capm.bottom, capm.right, capm.top)
     rect("met3", capm.left - 0.14, Y_PLATE, capm.right + 0.14, capm.top + 1.4)
-    for x in cut_row("via3", 0.2, 1.0, capm.left + 0.3, capm.right - 0.3):
-        for y in cut_row("via3", 0.2, 1.0, capm.bottom + 0.3, capm.top - 0.3):
+    for x in cut_row(0.2, 1.0, capm.left + 0.3, capm.right - 0.3):
+        for y in cut_row(0.2, 1.0, capm.bottom + 0.3, capm.top - 0.3):
             rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     label("met3pin", size["phase"][0 if side == "A" else 1], cx, capm.top + 0.8)
 
-    # flying node from its tracks up to the top plate
+    # raise the flying node from its tracks to the top plate
     riser_top = Y_PLATE - 1.45
     rect("met3", cx - 0.2, track_y[own + "_lo"] - 0.2, cx + 0.2, riser_top + 0.2)
     for name in (own + "_lo", own + "_up"):
@@ -220,7 +222,7 @@ for half, side, cx, sx in COLUMNS:
     rect("via3", cx - 0.1, riser_top - 0.1, cx + 0.1, riser_top + 0.1)
     rect("met4", cx - 0.2, riser_top - 0.2, cx + 0.2, capm.bottom + 0.5)
 
-# deep n-well with its n-well ring at VSS, holes for the isolated p-wells
+# draw the deep n-well and its n-well ring at VSS around the isolated p-wells
 dnw_left = min(h.left for h in holes) - 1.5
 dnw_right = max(h.right for h in holes) + 1.5
 rect("dnwell", dnw_left, Y_DNW_BOT, dnw_right, Y_DNW_TOP)
@@ -236,7 +238,7 @@ ring_frame.rect("tap", -0.205, 0, 0.205, ring_height)
 ring_frame.rect("nsdm", -0.33, -0.125, 0.33, ring_height + 0.125)
 contact_column(ring_frame, -0.085, 0.12, ring_height - 0.12, "VSS")
 
-# substrate tie at VSS
+# tie the substrate to VSS
 sub_x = dnw_left - 1.6
 sub_frame = Frame(sub_x, 1.0, 1, 1)
 sub_height = track_y["PW"] + 0.4 - 1.0
@@ -244,7 +246,7 @@ sub_frame.rect("tap", -0.205, 0, 0.205, sub_height)
 sub_frame.rect("psdm", -0.33, -0.125, 0.33, sub_height + 0.125)
 contact_column(sub_frame, -0.085, 0.12, sub_height - 0.12, "VSS")
 
-# stubs down or up to their tracks
+# run the stubs to their tracks
 for frame, u1, u2, v_far, name in stubs:
     if name in ("VWELL", "VSS"):
         track = name
@@ -258,7 +260,7 @@ for frame, u1, u2, v_far, name in stubs:
     xc = (x1 + x2) / 2
     rect("via", xc - 0.075, y - 0.075, xc + 0.075, y + 0.075)
 
-# tracks, the global ones out to the left edge for their ports
+# draw the tracks, VWELL and VSS out to the left edge for their ports
 edge = sub_x - 1.0
 right = max(hi for lo, hi in column_span.values())
 for half, side, cx, sx in COLUMNS:
@@ -272,9 +274,9 @@ for half, side, cx, sx in COLUMNS:
         label("met2pin", f"{track}{side}_{half}", (lo + hi) / 2 + 1.0, track_y[track])
 for name in ("VWELL", "VSS"):
     rect("met2", edge, track_y[name] - 0.15, right, track_y[name] + 0.15)
-for name in ("VWELL", "VSS"):
     label("met2pin", name, edge + 0.3, track_y[name])
 
+# write the GDS
 out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/wwb_pump.gds")
 out.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(out))
