@@ -10,7 +10,7 @@ PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_id
 
 .PHONY: all gen layout picture sim test pytest signoff pending clean
 
-all: gen
+all: gen layout
 
 # generated includes
 build/scan/system.inc: benches/system.sp $(wildcard cells/*.sp array/*.sp) $(PATTERNS) wwb/scan.py wwb/netlist.py
@@ -50,7 +50,7 @@ sim: gen
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gen
+signoff: gen layout
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
