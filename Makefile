@@ -1,21 +1,22 @@
 # wetwell-bias: benches, measurements and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wetwell.toml
 
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen sim test pytest signoff pending ramps crossings clean
+.PHONY: all gen layout picture sim test pytest signoff pending ramps crossings clean
 
-all: gen
+all: gen layout
 
 # generated includes
 build/scan/system.inc: benches/system.sp $(wildcard cells/*.sp array/*.sp) $(PATTERNS) wwb/scan.py wwb/netlist.py
 	$(PYTHON) -m wwb.scan benches/system.sp --out $@ --forward-from 9e-6
 
-build/scan/pump_block.inc: benches/pump_block.sp cells/wwb_pump.sp wwb/scan.py wwb/netlist.py
+build/scan/pump_block.inc: benches/pump_block.sp cells/wwb_pump.sp cells/wwb_pump_core.sp wwb/scan.py wwb/netlist.py
 	$(PYTHON) -m wwb.scan benches/pump_block.sp --out $@ --under xdut
 
 build/scan/en_edge.inc: benches/en_edge.sp $(wildcard cells/*.sp) wwb/scan.py wwb/netlist.py
@@ -31,6 +32,16 @@ build/scan/en_edge.save.inc: build/scan/en_edge.inc
 
 gen: $(SCANS)
 
+# pump layout, drawn by klayout.db
+build/layout/wwb_pump.gds: layout/wwb_pump.py
+	$(PYTHON_EXE) layout/wwb_pump.py $@
+
+layout: build/layout/wwb_pump.gds
+
+# layout picture for the documents
+picture: build/layout/wwb_pump.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/wwb_pump.gds doc/layout_pump.png
+
 # whole circuit at typical
 sim: gen
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
@@ -40,7 +51,7 @@ sim: gen
 RAMP_TIMES := 5e-6 1e-3
 RAMP_CORNERS := tt ss
 
-ramps:
+ramps: gen layout
 	@mkdir -p build/ramps
 	@for corner in $(RAMP_CORNERS); do \
 	  ( for ramp in $(RAMP_TIMES); do \
@@ -55,7 +66,7 @@ ramps:
 CROSSINGS := ss_cold_high ff_hot_low ss_high_passives ff_low_passives
 CROSSING_BENCHES := ref_block comp_block pump_block array_block en_edge system
 
-crossings: gen
+crossings: gen layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  ( for bench in $(CROSSING_BENCHES); do \
@@ -68,7 +79,7 @@ crossings: gen
 
 	$(PYTHON) -m pytest -q tests
 
-signoff: gen
+signoff: gen layout
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
