@@ -77,10 +77,13 @@ crossings: gen layout
 	    done ) & \
 	done; wait
 
+pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/: the drawn pump alone, then the whole generator
 signoff: gen layout
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; $(SIGNOFF) run signoff/pump.toml || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; exit $$status
 
 pending:
 	@echo "== signoff/pending"
