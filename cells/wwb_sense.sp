@@ -60,11 +60,12 @@ XL25 N2 N2 VWELL VWELL sky130_fd_pr__nfet_01v8 l=1 w=1.5 ad=0.435 as=0.435 pd=3.
 XL26 N2 N2 VWELL VWELL sky130_fd_pr__nfet_01v8 l=1 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * divider capacitors
-* 0.1 pF over the tap and 0.15 pF under it: the extra 50 fF stands for the comparator's input,
-* so the tap follows fast well steps at half, as the stack does; small, so a pump-down couples
-* little into VREF, whose source runs on nanoamps
+* 0.1 pF over the tap and 0.255 pF under it: the extra 155 fF stands for the comparator's input
+* pair (its gate capacitance at tt in the comparator bench's operating point), so the tap follows
+* fast well steps at half, as the stack does; small, so a pump-down couples little into VREF,
+* whose source runs on nanoamps
 XCU VREF VTAP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCD VTAP VWELL sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCD VTAP VWELL sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
 * p-well junctions, 14 by 8 um wells
 * the kit card's series resistance goes as 1/area and breaks the transient, so the bottom area is folded into the perimeter
