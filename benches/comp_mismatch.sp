@@ -15,7 +15,7 @@ XBO1 ibn bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 CWIBN ibn 0 5f
 
 * tap source
-* 100 kOhm into the sense divider's 0.25 pF gives a 25 ns edge, short against the delay.
+* 100 kOhm into the sense divider's 0.36 pF gives a 36 ns edge, short against the delay.
 VTAP tap_src 0 pwl(0 -25m 5u -25m 55u 25m 60u 25m 110u -25m 115u -25m)
 RTAP tap_src vtap 100k
 XCU vtap 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
