@@ -322,3 +322,29 @@ CI run of 4ac02bc (schematic) gives steps of 17.5 to 19.8 mV at ff, 18.4 mV on
 average over the even and over the odd steps alike, and one 15.4 mV step where
 bit 4 switches. The alternation was VREF still settling in its window, not the
 circuit.
+
+Pump forward bias on the plate edges
+------------------------------------
+
+The pump alone forward-biases a node's p+ into its clamp n-well on the rising
+plate edge and a p-well into its node's n+ on the falling edge. Near a
+discharged well the opposite node gives the clamp little gate drive, so a
+rising node overshoots VSS by about 0.9 V, and the n-well switch, a pfet gated
+at VSS, conducts only past its own threshold. Three attempts, each run as
+``signoff sim signoff/wetwell.toml pump_block`` with a changed copy of the
+pump:
+
+* Plate drivers with a quarter of the pull-up width: 0.46 V at tt on the
+  extracted pump, against 0.43 V, because the n-well then follows its node
+  less through its own capacitance.
+* p-well switches gated from the well instead of the opposite node: the p-well
+  figure fell to 0.30 V at tt, but the n-well figure, the worst, did not move
+  (0.52 V, schematic with the n-well stand-ins at full size).
+* Each n-well switch returning its n-well to a 0.35 V floor instead of VSS,
+  from an ideal source in that trial: 0.48, 0.52 and 0.42 V at tt, ss and ff
+  (schematic), against 0.52, 0.56 and 0.45 V, because the 0.9 V overshoot
+  exceeds any floor that keeps the n-well's junction to a node at -1.98 V
+  under 2.8 V.
+
+None was kept. The overshoot itself has to shrink, for example with a clamp
+that has gate drive near a discharged well, before the 0.3 V row can hold.
