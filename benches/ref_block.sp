@@ -1,4 +1,4 @@
-reference block: power-on, trim codes and temperature
+reference block: power-on, code table, code steps and temperature
 
 * supply ramp
 Vsupply vdd 0 pwl(0 0 10u {vdd})
@@ -6,20 +6,20 @@ Vsupply vdd 0 pwl(0 0 10u {vdd})
 Vdrive vdrv 0 pwl(0 0 10u {vdd})
 
 * trim drivers: each source holds the inverse of its bit and feeds a kit inverter
-* schedule: code 14 from power-on, codes 8 and 20, then codes 0 to 31
-Vtrim0 trim_in0 0 pwl(0 {vdd} 2400u {vdd} 2400.1u 0 3360u 0 3360.1u {vdd} 4130u {vdd} 4130.1u 0 4750u 0 4750.1u {vdd} 5250u {vdd} 5250.1u 0 5650u 0 5650.1u {vdd} 5970u {vdd} 5970.1u 0 6230u 0 6230.1u {vdd} 6440u {vdd} 6440.1u 0 6610u 0 6610.1u {vdd} 6740u {vdd} 6740.1u 0 6850u 0 6850.1u {vdd} 6940u {vdd} 6940.1u 0 7020u 0 7020.1u {vdd} 7100u {vdd} 7100.1u 0 7180u 0 7180.1u {vdd} 7260u {vdd} 7260.1u 0 7340u 0 7340.1u {vdd} 7420u {vdd} 7420.1u 0 7500u 0 7500.1u {vdd} 7580u {vdd} 7580.1u 0 7660u 0 7660.1u {vdd} 7740u {vdd} 7740.1u 0 7820u 0 7820.1u {vdd} 7900u {vdd} 7900.1u 0 7980u 0 7980.1u {vdd} 8060u {vdd} 8060.1u 0 8140u 0 8140.1u {vdd} 8220u {vdd} 8220.1u 0 8300u 0 8300.1u {vdd} 8380u {vdd} 8380.1u 0)
+* code 13 from power-on; the control section rewrites the sources for the steps
+Vtrim0 trim_in0 0 pwl(0 0 1 0)
 Xdrive0_p trim0 trim_in0 vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdrive0_n trim0 trim_in0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Vtrim1 trim_in1 0 pwl(0 0 600u 0 600.1u {vdd} 3360u {vdd} 3360.1u 0 4750u 0 4750.1u {vdd} 5650u {vdd} 5650.1u 0 6230u 0 6230.1u {vdd} 6610u {vdd} 6610.1u 0 6850u 0 6850.1u {vdd} 7020u {vdd} 7020.1u 0 7180u 0 7180.1u {vdd} 7340u {vdd} 7340.1u 0 7500u 0 7500.1u {vdd} 7660u {vdd} 7660.1u 0 7820u 0 7820.1u {vdd} 7980u {vdd} 7980.1u 0 8140u 0 8140.1u {vdd} 8300u {vdd} 8300.1u 0)
+Vtrim1 trim_in1 0 pwl(0 {vdd} 1 {vdd})
 Xdrive1_p trim1 trim_in1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdrive1_n trim1 trim_in1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Vtrim2 trim_in2 0 pwl(0 0 600u 0 600.1u {vdd} 1000u {vdd} 1000.1u 0 1200u 0 1200.1u {vdd} 4750u {vdd} 4750.1u 0 6230u 0 6230.1u {vdd} 6850u {vdd} 6850.1u 0 7180u 0 7180.1u {vdd} 7500u {vdd} 7500.1u 0 7820u 0 7820.1u {vdd} 8140u {vdd} 8140.1u 0)
+Vtrim2 trim_in2 0 pwl(0 0 1 0)
 Xdrive2_p trim2 trim_in2 vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdrive2_n trim2 trim_in2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Vtrim3 trim_in3 0 pwl(0 0 1000u 0 1000.1u {vdd} 6230u {vdd} 6230.1u 0 7180u 0 7180.1u {vdd} 7820u {vdd} 7820.1u 0)
+Vtrim3 trim_in3 0 pwl(0 0 1 0)
 Xdrive3_p trim3 trim_in3 vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdrive3_n trim3 trim_in3 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Vtrim4 trim_in4 0 pwl(0 {vdd} 1000u {vdd} 1000.1u 0 1200u 0 1200.1u {vdd} 7180u {vdd} 7180.1u 0)
+Vtrim4 trim_in4 0 pwl(0 {vdd} 1 {vdd})
 Xdrive4_p trim4 trim_in4 vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdrive4_n trim4 trim_in4 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -49,175 +49,150 @@ Vibn vdd ibn_src 0
 Xcomp_diode ibn ibn ibn_src ibn_src sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
-save v(vref) v(ref_ok) v(vdd) i(vsupply) i(vibn) i(vsense_meter)
+let v_dd = @vsupply[pwl][3]
 
-* power-on at the nominal code, then every code
-echo "nominal code = 14"
-tran 0.2u 8460u uic
-let vdd_final = v(vdd)[length(v(vdd))-1]
-meas tran t90 when v(vdd)=0.9*vdd_final cross=1
-meas tran vref_nom_v find v(vref) at=600u
-* last time before the code change that VREF sits outside 2% of its settled value
-let outside = (abs(v(vref) - vref_nom_v) gt 0.02*vref_nom_v) * (time lt 600e-6)
+* power-on at code 13
+echo "nominal code = 13"
+save v(vref) v(ref_ok) v(vdd) i(vsupply) i(vibn) i(vsense_meter)
+save v(xref.base) v(xref.core_h) v(xref.core_ng) v(xref.core_pg) v(xref.core_x) v(xref.dac0_sw) v(xref.dac1_sw) v(xref.dac2_sw) v(xref.dac3_sw) v(xref.dac4_sw)
+save v(xref.dac_n1) v(xref.dac_n3) v(xref.dac_p2) v(xref.dac_p4) v(xref.level) v(xref.level_kick_d) v(xref.mean_gate) v(xref.mean_kick_d) v(xref.mean_low) v(xref.mean_out)
+save v(xref.mean_q1) v(xref.mean_q2) v(xref.mean_sink) v(xref.mean_top) v(xref.ok_b) v(xref.ok_c) v(xref.ok_hold_1) v(xref.ok_hold_2) v(xref.ok_hold_3) v(xref.ok_hold_4)
+save v(xref.ok_hold_5) v(xref.ok_hold_6) v(xref.ok_hold_7) v(xref.ok_s) v(xref.ok_timer) v(xref.ok_wait) v(xref.out_mid) v(xref.pre_n) v(xref.pre_p) v(xref.rep)
+save v(xref.rep_mid) v(xref.rep_p) v(xref.start_c1) v(xref.start_c2) v(xref.start_hold_1) v(xref.start_hold_2) v(xref.start_hold_3) v(xref.start_hold_4) v(xref.start_hold_5) v(xref.start_hold_6)
+save v(xref.start_hold_7) v(xref.start_s) v(xref.start_z) v(xref.trim_n0) v(xref.trim_n1) v(xref.trim_n2) v(xref.trim_n3) v(xref.trim_n4) v(xref.trim_p0) v(xref.trim_p1)
+save v(xref.trim_p2) v(xref.trim_p3) v(xref.trim_p4)
+tran 0.1u 160u uic
+meas tran t90 when v(vdd)=0.9*v_dd cross=1
+meas tran vref_nom_v avg v(vref) from=150u to=160u
+* last time that VREF sits outside 2% of its settled value
+let outside = abs(v(vref) - vref_nom_v) gt 0.02*vref_nom_v
 let start_us = (vecmax(outside*time) - t90)*1e6
-meas tran t_ok when v(ref_ok)=0.5*vdd_final rise=1
+meas tran t_ok when v(ref_ok)=0.5*v_dd rise=1
+meas tran vref_at_ok find v(vref) at=t_ok
 let refok_us = (t_ok - t90)*1e6
-meas tran i_supply avg i(vsupply) from=550u to=600u
-meas tran i_bias avg i(vibn) from=550u to=600u
-meas tran i_sense avg i(vsense_meter) from=550u to=600u
+let refok_error_pct = 100*abs(vref_at_ok - vref_nom_v)/vref_nom_v
+meas tran i_supply avg i(vsupply) from=150u to=160u
+meas tran i_bias avg i(vibn) from=150u to=160u
+meas tran i_sense avg i(vsense_meter) from=150u to=160u
 let ibn_na = i_bias*1e9
 let idd_na = -(i_supply + i_bias)*1e9
 let sense_na = i_sense*1e9
-meas tran vref_m6_v find v(vref) at=1000u
-meas tran vref_p6_v find v(vref) at=1200u
+* highest internal node above VDD during the power-on
+let over_vdd_v = -1
+foreach node xref.base xref.core_h xref.core_ng xref.core_pg xref.core_x xref.dac0_sw xref.dac1_sw xref.dac2_sw xref.dac3_sw xref.dac4_sw xref.dac_n1 xref.dac_n3 xref.dac_p2 xref.dac_p4 xref.level xref.level_kick_d xref.mean_gate xref.mean_kick_d xref.mean_low xref.mean_out xref.mean_q1 xref.mean_q2 xref.mean_sink xref.mean_top xref.ok_b xref.ok_c xref.ok_hold_1 xref.ok_hold_2 xref.ok_hold_3 xref.ok_hold_4 xref.ok_hold_5 xref.ok_hold_6 xref.ok_hold_7 xref.ok_s xref.ok_timer xref.ok_wait xref.out_mid xref.pre_n xref.pre_p xref.rep xref.rep_mid xref.rep_p xref.start_c1 xref.start_c2 xref.start_hold_1 xref.start_hold_2 xref.start_hold_3 xref.start_hold_4 xref.start_hold_5 xref.start_hold_6 xref.start_hold_7 xref.start_s xref.start_z xref.trim_n0 xref.trim_n1 xref.trim_n2 xref.trim_n3 xref.trim_n4 xref.trim_p0 xref.trim_p1 xref.trim_p2 xref.trim_p3 xref.trim_p4
+  let over = vecmax(v($node) - v(vdd))
+  if over > over_vdd_v
+    let over_vdd_v = over
+  end
+end
 echo "start_us = $&start_us"
 echo "refok_us = $&refok_us"
+echo "refok_error_pct = $&refok_error_pct"
 echo "vref_nom_v = $&vref_nom_v"
 echo "idd_na = $&idd_na"
 echo "sense_na = $&sense_na"
 echo "ibn_na = $&ibn_na"
+echo "over_vdd_v = $&over_vdd_v"
 
-* VREF at the end of each code's hold
+* code table from operating points
+* the tables live in the const plot, which every operating point can see
+alter @vsupply[pwl] = [ 0 $&v_dd 1 $&v_dd ]
+alter @vdrive[pwl] = [ 0 $&v_dd 1 $&v_dd ]
+setplot const
 let codes = vector(32)
-meas tran vcode find v(vref) at=2400u
-let codes[0] = vcode
-meas tran vcode find v(vref) at=3360u
-let codes[1] = vcode
-meas tran vcode find v(vref) at=4130u
-let codes[2] = vcode
-meas tran vcode find v(vref) at=4750u
-let codes[3] = vcode
-meas tran vcode find v(vref) at=5250u
-let codes[4] = vcode
-meas tran vcode find v(vref) at=5650u
-let codes[5] = vcode
-meas tran vcode find v(vref) at=5970u
-let codes[6] = vcode
-meas tran vcode find v(vref) at=6230u
-let codes[7] = vcode
-meas tran vcode find v(vref) at=6440u
-let codes[8] = vcode
-meas tran vcode find v(vref) at=6610u
-let codes[9] = vcode
-meas tran vcode find v(vref) at=6740u
-let codes[10] = vcode
-meas tran vcode find v(vref) at=6850u
-let codes[11] = vcode
-meas tran vcode find v(vref) at=6940u
-let codes[12] = vcode
-meas tran vcode find v(vref) at=7020u
-let codes[13] = vcode
-meas tran vcode find v(vref) at=7100u
-let codes[14] = vcode
-meas tran vcode find v(vref) at=7180u
-let codes[15] = vcode
-meas tran vcode find v(vref) at=7260u
-let codes[16] = vcode
-meas tran vcode find v(vref) at=7340u
-let codes[17] = vcode
-meas tran vcode find v(vref) at=7420u
-let codes[18] = vcode
-meas tran vcode find v(vref) at=7500u
-let codes[19] = vcode
-meas tran vcode find v(vref) at=7580u
-let codes[20] = vcode
-meas tran vcode find v(vref) at=7660u
-let codes[21] = vcode
-meas tran vcode find v(vref) at=7740u
-let codes[22] = vcode
-meas tran vcode find v(vref) at=7820u
-let codes[23] = vcode
-meas tran vcode find v(vref) at=7900u
-let codes[24] = vcode
-meas tran vcode find v(vref) at=7980u
-let codes[25] = vcode
-meas tran vcode find v(vref) at=8060u
-let codes[26] = vcode
-meas tran vcode find v(vref) at=8140u
-let codes[27] = vcode
-meas tran vcode find v(vref) at=8220u
-let codes[28] = vcode
-meas tran vcode find v(vref) at=8300u
-let codes[29] = vcode
-meas tran vcode find v(vref) at=8380u
-let codes[30] = vcode
-meas tran vcode find v(vref) at=8460u
-let codes[31] = vcode
+let codes27 = vector(32)
+let drift = vector(3)
 let steps = vector(31)
+let code = 0
+while code < 32
+  let level = v_dd*(1 - (floor(code/1) - 2*floor(code/2)))
+  alter @vtrim0[pwl] = [ 0 $&level 1 $&level ]
+  let level = v_dd*(1 - (floor(code/2) - 2*floor(code/4)))
+  alter @vtrim1[pwl] = [ 0 $&level 1 $&level ]
+  let level = v_dd*(1 - (floor(code/4) - 2*floor(code/8)))
+  alter @vtrim2[pwl] = [ 0 $&level 1 $&level ]
+  let level = v_dd*(1 - (floor(code/8) - 2*floor(code/16)))
+  alter @vtrim3[pwl] = [ 0 $&level 1 $&level ]
+  let level = v_dd*(1 - (floor(code/16) - 2*floor(code/32)))
+  alter @vtrim4[pwl] = [ 0 $&level 1 $&level ]
+  op
+  set value = $&v(vref)
+  setplot const
+  let codes[$&code] = $value
+  let code = code + 1
+end
 let k = 0
 while k < 31
-  let steps[k] = (codes[k+1] - codes[k])*1e3
+  let steps[$&k] = (codes[$&k+1] - codes[$&k])*1e3
   let k = k + 1
 end
 let step_max_mv = vecmax(steps)
 let step_min_mv = vecmin(steps)
 let vref_code0_v = codes[0]
+let vref_code13_v = codes[13]
 let vref_code31_v = codes[31]
 echo "vref_code0_v = $&vref_code0_v"
+echo "vref_code13_v = $&vref_code13_v"
 echo "vref_code31_v = $&vref_code31_v"
 echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
 
-* nominal code and six codes either side at 27, 0 and 70 C
-let drift_max_mv = 0
+* same table at 27 C for the code search
 option temp = 27
-tran 0.2u 1200u uic
-meas tran vref_t27_v find v(vref) at=600u
-meas tran vref_m6_t27_v find v(vref) at=1000u
-meas tran vref_p6_t27_v find v(vref) at=1200u
-meas tran i_bias avg i(vibn) from=550u to=600u
-let ibn_t27_na = i_bias*1e9
-echo "ibn_t27_na = $&ibn_t27_na"
-echo "vref_t27_v = $&vref_t27_v"
-echo "vref_m6_t27_v = $&vref_m6_t27_v"
-echo "vref_p6_t27_v = $&vref_p6_t27_v"
-option temp = 0
-tran 0.2u 1200u uic
-meas tran vref_t0_v find v(vref) at=600u
-meas tran vref_m6_t0_v find v(vref) at=1000u
-meas tran vref_p6_t0_v find v(vref) at=1200u
-meas tran i_bias avg i(vibn) from=550u to=600u
-let ibn_t0_na = i_bias*1e9
-let drift = 1e3*abs(vref_t0_v - tran2.vref_t27_v)
-if drift > tran1.drift_max_mv
-  let tran1.drift_max_mv = drift
+let code = 0
+while code < 32
+  let level = v_dd*(1 - (floor(code/1) - 2*floor(code/2)))
+  alter @vtrim0[pwl] = [ 0 $&level 1 $&level ]
+  let level = v_dd*(1 - (floor(code/2) - 2*floor(code/4)))
+  alter @vtrim1[pwl] = [ 0 $&level 1 $&level ]
+  let level = v_dd*(1 - (floor(code/4) - 2*floor(code/8)))
+  alter @vtrim2[pwl] = [ 0 $&level 1 $&level ]
+  let level = v_dd*(1 - (floor(code/8) - 2*floor(code/16)))
+  alter @vtrim3[pwl] = [ 0 $&level 1 $&level ]
+  let level = v_dd*(1 - (floor(code/16) - 2*floor(code/32)))
+  alter @vtrim4[pwl] = [ 0 $&level 1 $&level ]
+  op
+  set value = $&v(vref)
+  setplot const
+  let codes27[$&code] = $value
+  let code = code + 1
 end
-let drift = 1e3*abs(vref_m6_t0_v - tran2.vref_m6_t27_v)
-if drift > tran1.drift_max_mv
-  let tran1.drift_max_mv = drift
+
+* code nearest 0.60 V at 27 C, then VREF there at 0 and 70 C
+let trimmed = 0
+let k = 0
+while k < 32
+  if abs(codes27[$&k] - 0.6) < abs(codes27[$&trimmed] - 0.6)
+    let trimmed = k
+  end
+  let k = k + 1
 end
-let drift = 1e3*abs(vref_p6_t0_v - tran2.vref_p6_t27_v)
-if drift > tran1.drift_max_mv
-  let tran1.drift_max_mv = drift
+let level = v_dd*(1 - (floor(trimmed/1) - 2*floor(trimmed/2)))
+alter @vtrim0[pwl] = [ 0 $&level 1 $&level ]
+let level = v_dd*(1 - (floor(trimmed/2) - 2*floor(trimmed/4)))
+alter @vtrim1[pwl] = [ 0 $&level 1 $&level ]
+let level = v_dd*(1 - (floor(trimmed/4) - 2*floor(trimmed/8)))
+alter @vtrim2[pwl] = [ 0 $&level 1 $&level ]
+let level = v_dd*(1 - (floor(trimmed/8) - 2*floor(trimmed/16)))
+alter @vtrim3[pwl] = [ 0 $&level 1 $&level ]
+let level = v_dd*(1 - (floor(trimmed/16) - 2*floor(trimmed/32)))
+alter @vtrim4[pwl] = [ 0 $&level 1 $&level ]
+let k = 0
+foreach celsius 27 0 70
+  option temp = $celsius
+  op
+  set value = $&v(vref)
+  setplot const
+  let drift[$&k] = $value
+  let k = k + 1
 end
-echo "ibn_t0_na = $&ibn_t0_na"
-echo "vref_t0_v = $&vref_t0_v"
-echo "vref_m6_t0_v = $&vref_m6_t0_v"
-echo "vref_p6_t0_v = $&vref_p6_t0_v"
-option temp = 70
-tran 0.2u 1200u uic
-meas tran vref_t70_v find v(vref) at=600u
-meas tran vref_m6_t70_v find v(vref) at=1000u
-meas tran vref_p6_t70_v find v(vref) at=1200u
-meas tran i_bias avg i(vibn) from=550u to=600u
-let ibn_t70_na = i_bias*1e9
-let drift = 1e3*abs(vref_t70_v - tran2.vref_t27_v)
-if drift > tran1.drift_max_mv
-  let tran1.drift_max_mv = drift
-end
-let drift = 1e3*abs(vref_m6_t70_v - tran2.vref_m6_t27_v)
-if drift > tran1.drift_max_mv
-  let tran1.drift_max_mv = drift
-end
-let drift = 1e3*abs(vref_p6_t70_v - tran2.vref_p6_t27_v)
-if drift > tran1.drift_max_mv
-  let tran1.drift_max_mv = drift
-end
-echo "ibn_t70_na = $&ibn_t70_na"
-echo "vref_t70_v = $&vref_t70_v"
-echo "vref_m6_t70_v = $&vref_m6_t70_v"
-echo "vref_p6_t70_v = $&vref_p6_t70_v"
-echo "drift_max_mv = $&tran1.drift_max_mv"
+let drift_mv = (vecmax(drift) - vecmin(drift))*1e3
+let drift_cold_mv = (drift[1] - drift[0])*1e3
+let drift_hot_mv = (drift[2] - drift[0])*1e3
+echo "trimmed = $&trimmed"
+echo "drift_mv = $&drift_mv"
+echo "drift_cold_mv = $&drift_cold_mv"
+echo "drift_hot_mv = $&drift_hot_mv"
 .endc
 
 .end

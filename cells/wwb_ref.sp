@@ -33,18 +33,15 @@ Xcore_mirror_h core_h core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as
 Xcore_diode core_ng core_ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcore_wide0 core_pg core_ng core_x VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcore_wide1 core_pg core_ng core_x VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* triode resistor: seven series 0.5/20 devices, kept short so that core_h settles in 40 us
-* 0.42/20 is avoided throughout: that geometry fails the first time step in the ss models
-Xcore_res0 core_x core_h core_res_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcore_res1 core_res_1 core_h core_res_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcore_res2 core_res_2 core_h core_res_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcore_res3 core_res_3 core_h core_res_4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcore_res4 core_res_4 core_h core_res_5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcore_res5 core_res_5 core_h core_res_6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcore_res6 core_res_6 core_h VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* two stacked diodes hold core_h about 0.6 V above threshold
-Xcore_bias_a core_h core_h core_h1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcore_bias_b core_h1 core_h1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* moderate-inversion resistor: 2 parallel 0.5/20 devices at the gate of the bias diode
+* A series chain of long devices took a non-physical solution of several volts at its inner
+* nodes during the ramp, so the resistor is one level of parallel devices with no inner node.
+Xcore_res0 core_x core_h VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcore_res1 core_x core_h VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* clamp diode: off at the 25 mV of core_x, it bounds core_x during the ramp
+Xcore_clamp core_x core_x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias diode: sets the resistor gate a little above threshold
+Xcore_bias core_h core_h VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * start-up path
 * 20 fF MIM lifts start_z with the supply ramp, so the injector runs from the first microsecond
@@ -375,8 +372,28 @@ Xok_sense_b ok_s rep VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 * minimum inverters: ok_b is low while the reference waits
 Xok_inv_p ok_b ok_wait VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xok_inv_n ok_b ok_wait VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xok_mid_p ok_c ok_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xok_mid_n ok_c ok_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* VREF pre-charge
+* 4/0.5 sense on VREF against a 0.5/20 core copy: pre_n stays high until VREF passes about 0.3 V
+Xpre_load pre_n core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpre_sense pre_n VREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* minimum inverter: pre_p is low while VREF is low
+Xpre_inv_p pre_p pre_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpre_inv_n pre_p pre_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/8 drive: about 1 uA into VREF, so the 0.3 V of pre-charge takes well under 1 us
+Xpre_drive VREF pre_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* settling timer
+* held at VSS while the core is kicked, the replica waits or VREF is below its pre-charge level
+Xok_reset_c ok_timer start_z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xok_reset_a ok_timer ok_wait VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xok_reset_b ok_timer pre_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a 0.5/20 core copy charges the MIM, about 2 nA at tt
+Xok_charge ok_timer core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xok_timer_cap ok_timer VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* minimum inverters: REF_OK follows the timer
+Xok_mid_p ok_c ok_timer VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xok_mid_n ok_c ok_timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xok_buf_p REF_OK ok_c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xok_buf_n REF_OK ok_c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
