@@ -137,6 +137,105 @@ echo "vref_code31_v = $&vref_code31_v"
 echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
 
+* code steps from settled operating points, each judged against the table's value of its new code
+* The shallow codes carry the least current and code 15 to 16 switches every bit, so these pairs bound the one-code steps.
+setplot const
+let settle = vector(6)
+* code 0 to 1
+alter @vtrim0[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u 0 ]
+alter @vtrim1[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u $&v_dd ]
+alter @vtrim2[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u $&v_dd ]
+alter @vtrim3[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u $&v_dd ]
+alter @vtrim4[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u $&v_dd ]
+tran 0.1u 200u
+let target = const.codes[1]
+let outside = abs(v(vref) - target) gt 0.02*target
+let last = vecmax(outside*time) - 1e-6
+set value = $&last
+setplot const
+let settle[0] = $value*1e6
+* code 1 to 0
+alter @vtrim0[pwl] = [ 0 0 1u 0 1.1u $&v_dd ]
+alter @vtrim1[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u $&v_dd ]
+alter @vtrim2[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u $&v_dd ]
+alter @vtrim3[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u $&v_dd ]
+alter @vtrim4[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u $&v_dd ]
+tran 0.1u 200u
+let target = const.codes[0]
+let outside = abs(v(vref) - target) gt 0.02*target
+let last = vecmax(outside*time) - 1e-6
+set value = $&last
+setplot const
+let settle[1] = $value*1e6
+* code 15 to 16
+alter @vtrim0[pwl] = [ 0 0 1u 0 1.1u $&v_dd ]
+alter @vtrim1[pwl] = [ 0 0 1u 0 1.1u $&v_dd ]
+alter @vtrim2[pwl] = [ 0 0 1u 0 1.1u $&v_dd ]
+alter @vtrim3[pwl] = [ 0 0 1u 0 1.1u $&v_dd ]
+alter @vtrim4[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u 0 ]
+tran 0.1u 200u
+let target = const.codes[16]
+let outside = abs(v(vref) - target) gt 0.02*target
+let last = vecmax(outside*time) - 1e-6
+set value = $&last
+setplot const
+let settle[2] = $value*1e6
+* code 16 to 15
+alter @vtrim0[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u 0 ]
+alter @vtrim1[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u 0 ]
+alter @vtrim2[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u 0 ]
+alter @vtrim3[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u 0 ]
+alter @vtrim4[pwl] = [ 0 0 1u 0 1.1u $&v_dd ]
+tran 0.1u 200u
+let target = const.codes[15]
+let outside = abs(v(vref) - target) gt 0.02*target
+let last = vecmax(outside*time) - 1e-6
+set value = $&last
+setplot const
+let settle[3] = $value*1e6
+* code 0 to 31
+alter @vtrim0[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u 0 ]
+alter @vtrim1[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u 0 ]
+alter @vtrim2[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u 0 ]
+alter @vtrim3[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u 0 ]
+alter @vtrim4[pwl] = [ 0 $&v_dd 1u $&v_dd 1.1u 0 ]
+tran 0.1u 300u
+let target = const.codes[31]
+let outside = abs(v(vref) - target) gt 0.02*target
+let last = vecmax(outside*time) - 1e-6
+set value = $&last
+setplot const
+let settle[4] = $value*1e6
+* code 31 to 0
+alter @vtrim0[pwl] = [ 0 0 1u 0 1.1u $&v_dd ]
+alter @vtrim1[pwl] = [ 0 0 1u 0 1.1u $&v_dd ]
+alter @vtrim2[pwl] = [ 0 0 1u 0 1.1u $&v_dd ]
+alter @vtrim3[pwl] = [ 0 0 1u 0 1.1u $&v_dd ]
+alter @vtrim4[pwl] = [ 0 0 1u 0 1.1u $&v_dd ]
+tran 0.1u 300u
+let target = const.codes[0]
+let outside = abs(v(vref) - target) gt 0.02*target
+let last = vecmax(outside*time) - 1e-6
+set value = $&last
+setplot const
+let settle[5] = $value*1e6
+let code_step_us = vecmax(settle[0,3])
+let span_step_us = vecmax(settle[4,5])
+let settle_0_1_us = settle[0]
+let settle_1_0_us = settle[1]
+let settle_15_16_us = settle[2]
+let settle_16_15_us = settle[3]
+let settle_0_31_us = settle[4]
+let settle_31_0_us = settle[5]
+echo "code_step_us = $&code_step_us"
+echo "span_step_us = $&span_step_us"
+echo "settle_0_1_us = $&settle_0_1_us"
+echo "settle_1_0_us = $&settle_1_0_us"
+echo "settle_15_16_us = $&settle_15_16_us"
+echo "settle_16_15_us = $&settle_16_15_us"
+echo "settle_0_31_us = $&settle_0_31_us"
+echo "settle_31_0_us = $&settle_31_0_us"
+
 * same table at 27 C for the code search
 option temp = 27
 let code = 0
