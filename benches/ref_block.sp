@@ -54,13 +54,13 @@ let v_dd = @vsupply[pwl][3]
 * power-on at code 13
 echo "nominal code = 13"
 save v(vref) v(ref_ok) v(vdd) i(vsupply) i(vibn) i(vsense_meter)
-save v(xref.base) v(xref.core_h) v(xref.core_ng) v(xref.core_pg) v(xref.core_x) v(xref.dac0_sw) v(xref.dac1_sw) v(xref.dac2_sw) v(xref.dac3_sw) v(xref.dac4_sw)
-save v(xref.dac_n1) v(xref.dac_n3) v(xref.dac_p2) v(xref.dac_p4) v(xref.level) v(xref.level_kick_d) v(xref.mean_gate) v(xref.mean_kick_d) v(xref.mean_low) v(xref.mean_out)
-save v(xref.mean_q1) v(xref.mean_q2) v(xref.mean_sink) v(xref.mean_top) v(xref.ok_b) v(xref.ok_c) v(xref.ok_hold_1) v(xref.ok_hold_2) v(xref.ok_hold_3) v(xref.ok_hold_4)
-save v(xref.ok_hold_5) v(xref.ok_hold_6) v(xref.ok_hold_7) v(xref.ok_s) v(xref.ok_timer) v(xref.ok_wait) v(xref.out_mid) v(xref.pre_n) v(xref.pre_p) v(xref.rep)
-save v(xref.rep_mid) v(xref.rep_p) v(xref.start_c1) v(xref.start_c2) v(xref.start_hold_1) v(xref.start_hold_2) v(xref.start_hold_3) v(xref.start_hold_4) v(xref.start_hold_5) v(xref.start_hold_6)
-save v(xref.start_hold_7) v(xref.start_s) v(xref.start_z) v(xref.trim_n0) v(xref.trim_n1) v(xref.trim_n2) v(xref.trim_n3) v(xref.trim_n4) v(xref.trim_p0) v(xref.trim_p1)
-save v(xref.trim_p2) v(xref.trim_p3) v(xref.trim_p4)
+save v(xref.base) v(xref.core_h) v(xref.core_h1) v(xref.core_ng) v(xref.core_pg) v(xref.core_res_1) v(xref.core_res_2) v(xref.core_res_3) v(xref.core_res_4) v(xref.core_res_5)
+save v(xref.core_res_6) v(xref.core_x) v(xref.dac0_sw) v(xref.dac1_sw) v(xref.dac2_sw) v(xref.dac3_sw) v(xref.dac4_sw) v(xref.dac_n1) v(xref.dac_n3) v(xref.dac_p2)
+save v(xref.dac_p4) v(xref.level) v(xref.level_kick_d) v(xref.mean_gate) v(xref.mean_kick_d) v(xref.mean_low) v(xref.mean_out) v(xref.mean_q1) v(xref.mean_q2) v(xref.mean_sink)
+save v(xref.mean_top) v(xref.ok_b) v(xref.ok_c) v(xref.ok_hold_1) v(xref.ok_hold_2) v(xref.ok_hold_3) v(xref.ok_hold_4) v(xref.ok_hold_5) v(xref.ok_hold_6) v(xref.ok_hold_7)
+save v(xref.ok_s) v(xref.ok_timer) v(xref.ok_wait) v(xref.out_mid) v(xref.pre_n) v(xref.pre_p) v(xref.rep) v(xref.rep_mid) v(xref.rep_p) v(xref.start_c1)
+save v(xref.start_c2) v(xref.start_hold_1) v(xref.start_hold_2) v(xref.start_hold_3) v(xref.start_hold_4) v(xref.start_hold_5) v(xref.start_hold_6) v(xref.start_hold_7) v(xref.start_s) v(xref.start_z)
+save v(xref.trim_n0) v(xref.trim_n1) v(xref.trim_n2) v(xref.trim_n3) v(xref.trim_n4) v(xref.trim_p0) v(xref.trim_p1) v(xref.trim_p2) v(xref.trim_p3) v(xref.trim_p4)
 tran 0.1u 160u uic
 meas tran t90 when v(vdd)=0.9*v_dd cross=1
 meas tran vref_nom_v avg v(vref) from=150u to=160u
@@ -79,7 +79,7 @@ let idd_na = -(i_supply + i_bias)*1e9
 let sense_na = i_sense*1e9
 * highest internal node above VDD during the power-on
 let over_vdd_v = -1
-foreach node xref.base xref.core_h xref.core_ng xref.core_pg xref.core_x xref.dac0_sw xref.dac1_sw xref.dac2_sw xref.dac3_sw xref.dac4_sw xref.dac_n1 xref.dac_n3 xref.dac_p2 xref.dac_p4 xref.level xref.level_kick_d xref.mean_gate xref.mean_kick_d xref.mean_low xref.mean_out xref.mean_q1 xref.mean_q2 xref.mean_sink xref.mean_top xref.ok_b xref.ok_c xref.ok_hold_1 xref.ok_hold_2 xref.ok_hold_3 xref.ok_hold_4 xref.ok_hold_5 xref.ok_hold_6 xref.ok_hold_7 xref.ok_s xref.ok_timer xref.ok_wait xref.out_mid xref.pre_n xref.pre_p xref.rep xref.rep_mid xref.rep_p xref.start_c1 xref.start_c2 xref.start_hold_1 xref.start_hold_2 xref.start_hold_3 xref.start_hold_4 xref.start_hold_5 xref.start_hold_6 xref.start_hold_7 xref.start_s xref.start_z xref.trim_n0 xref.trim_n1 xref.trim_n2 xref.trim_n3 xref.trim_n4 xref.trim_p0 xref.trim_p1 xref.trim_p2 xref.trim_p3 xref.trim_p4
+foreach node xref.base xref.core_h xref.core_h1 xref.core_ng xref.core_pg xref.core_res_1 xref.core_res_2 xref.core_res_3 xref.core_res_4 xref.core_res_5 xref.core_res_6 xref.core_x xref.dac0_sw xref.dac1_sw xref.dac2_sw xref.dac3_sw xref.dac4_sw xref.dac_n1 xref.dac_n3 xref.dac_p2 xref.dac_p4 xref.level xref.level_kick_d xref.mean_gate xref.mean_kick_d xref.mean_low xref.mean_out xref.mean_q1 xref.mean_q2 xref.mean_sink xref.mean_top xref.ok_b xref.ok_c xref.ok_hold_1 xref.ok_hold_2 xref.ok_hold_3 xref.ok_hold_4 xref.ok_hold_5 xref.ok_hold_6 xref.ok_hold_7 xref.ok_s xref.ok_timer xref.ok_wait xref.out_mid xref.pre_n xref.pre_p xref.rep xref.rep_mid xref.rep_p xref.start_c1 xref.start_c2 xref.start_hold_1 xref.start_hold_2 xref.start_hold_3 xref.start_hold_4 xref.start_hold_5 xref.start_hold_6 xref.start_hold_7 xref.start_s xref.start_z xref.trim_n0 xref.trim_n1 xref.trim_n2 xref.trim_n3 xref.trim_n4 xref.trim_p0 xref.trim_p1 xref.trim_p2 xref.trim_p3 xref.trim_p4
   let over = vecmax(v($node) - v(vdd))
   if over > over_vdd_v
     let over_vdd_v = over

@@ -25,23 +25,36 @@ Xtrim_buf4_p trim_p4 trim_n4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2
 Xtrim_buf4_n trim_p4 trim_n4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * core current source
-* matched 2/8 mirrors: 12 nA per branch at tt, 27 C
-Xcore_mirror_a core_ng core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcore_mirror_b core_pg core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcore_mirror_h core_h core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* unit 1/8 diode against two units: VT ln 2 across core_x
-Xcore_diode core_ng core_ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcore_wide0 core_pg core_ng core_x VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcore_wide1 core_pg core_ng core_x VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* moderate-inversion resistor: 2 parallel 0.5/20 devices at the gate of the bias diode
-* A series chain of long devices took a non-physical solution of several volts at its inner
-* nodes during the ramp, so the resistor is one level of parallel devices with no inner node.
-Xcore_res0 core_x core_h VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcore_res1 core_x core_h VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* clamp diode: off at the 25 mV of core_x, it bounds core_x during the ramp
-Xcore_clamp core_x core_x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bias diode: sets the resistor gate a little above threshold
-Xcore_bias core_h core_h VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* matched 4/16 mirrors: 11 nA per branch at tt, 27 C, large because VREF follows their matching
+Xcore_mirror_a core_ng core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcore_mirror_b core_pg core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcore_mirror_h core_h core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* unit 2/16 diode against two units: VT ln 2 across core_x, large for the same reason
+Xcore_diode core_ng core_ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcore_wide0 core_pg core_ng core_x VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcore_wide1 core_pg core_ng core_x VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* triode resistor: seven series 0.5/20 devices, kept short so that core_h settles in 40 us
+* 0.42/20 is avoided throughout: that geometry fails the first time step in the ss models
+Xcore_res0 core_x core_h core_res_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcore_res1 core_res_1 core_h core_res_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcore_res2 core_res_2 core_h core_res_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcore_res3 core_res_3 core_h core_res_4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcore_res4 core_res_4 core_h core_res_5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcore_res5 core_res_5 core_h core_res_6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcore_res6 core_res_6 core_h VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* clamp diodes: off at the 25 mV or less across the chain, they bound every chain node during the ramp.
+* Without them the inner nodes took a non-physical BSIM4 solution of several volts as core_h crossed
+* threshold, whatever the step limit.
+Xcore_clamp0 core_x core_x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcore_clamp1 core_res_1 core_res_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcore_clamp2 core_res_2 core_res_2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcore_clamp3 core_res_3 core_res_3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcore_clamp4 core_res_4 core_res_4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcore_clamp5 core_res_5 core_res_5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcore_clamp6 core_res_6 core_res_6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two stacked diodes hold core_h about 0.6 V above threshold
+Xcore_bias_a core_h core_h core_h1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcore_bias_b core_h1 core_h1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up path
 * 20 fF MIM lifts start_z with the supply ramp, so the injector runs from the first microsecond
@@ -67,9 +80,9 @@ Xstart_sense_b start_s core_h VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12
 Xstart_inject core_pg start_z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * comparator bias
-* two core units: 24 nA at tt, 27 C
-Xbias_out0 IBN core_ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbias_out1 IBN core_ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two units of the core diode: 22 nA at tt, 27 C
+Xbias_out0 IBN core_ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_out1 IBN core_ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * geometric mean of core and replica currents
 * half core unit (2/16) feeds the two lower diodes of the upper stack
@@ -101,9 +114,9 @@ Xmean_kick_sw mean_gate ok_b mean_kick_d VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.
 * two copies of the mean current bias the base diode
 Xbase_feed0 base mean_out VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbase_feed1 base mean_out VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1/4 base diode: carries the threshold content of VREF; at this density the replica voltage
-* stays within 2 mV from 0 to 70 C at tt
-Xbase_diode base base VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/2 base diode: carries the threshold content of VREF, at the density that balances VREF
+* over 0 to 70 C at code 13 at tt
+Xbase_diode base base VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * five replica units through the level diode, sunk again at base so that the base diode sees the mean current only
 Xlevel_feed0 level rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xlevel_feed1 level rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -167,7 +180,7 @@ Xrep_lower14 rep_mid rep_mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 
 Xrep_lower15 rep_mid rep_mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * exponential trim DAC
-* bit 0: output 8 or 10 units of 0.5/2, a 16 mV step
+* bit 0: output 8 or 10 units of 0.5/2, a 15 mV step
 Xdac0_base0 dac_n1 rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xdac0_base1 dac_n1 rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xdac0_base2 dac_n1 rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -180,8 +193,8 @@ Xdac0_step0 dac0_sw rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=
 Xdac0_step1 dac0_sw rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 2/0.5 switch: full gate drive at VDD even into a node near VSS
 Xdac0_switch dac0_sw trim_p0 dac_n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one 1/4 diode, a quarter of the four units' width over length: the later stages run four times the current
-Xdac_n1_diode0 dac_n1 dac_n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one 2/8 diode, a quarter of the four units' width over length: the later stages run four times the current
+Xdac_n1_diode0 dac_n1 dac_n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 1: output 9 or 14 units of 0.5/2, two steps
 Xdac1_base0 dac_p2 dac_n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xdac1_base1 dac_p2 dac_n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -244,41 +257,41 @@ Xdac3_step7 dac3_sw dac_n3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as
 Xdac3_step8 dac3_sw dac_n3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 2/0.5 switch: full gate drive at VDD even into a node near VSS
 Xdac3_switch dac_p4 trim_p3 dac3_sw VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2 diode units: next stage input
-Xdac_p4_diode0 dac_p4 dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac_p4_diode1 dac_p4 dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* bit 4: output 1 or 28 units of 0.5/2, sixteen steps
-Xdac4_base0 VREF dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step0 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step1 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step2 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step3 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step4 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step5 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step6 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step7 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step8 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step9 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step10 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step11 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step12 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step13 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step14 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step15 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step16 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step17 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step18 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step19 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step20 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step21 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step22 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step23 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step24 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step25 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xdac4_step26 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 2 diode units of 1/4: next stage input
+Xdac_p4_diode0 dac_p4 dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac_p4_diode1 dac_p4 dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bit 4: output 1 or 28 units of 1/4, sixteen steps; the lone base unit is large for matching
+Xdac4_base0 VREF dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step0 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step1 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step2 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step3 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step4 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step5 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step6 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step7 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step8 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step9 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step10 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step11 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step12 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step13 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step14 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step15 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step16 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step17 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step18 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step19 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step20 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step21 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step22 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step23 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step24 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step25 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdac4_step26 dac4_sw dac_p4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2/0.5 switch: full gate drive at VDD even into a node near VSS
 Xdac4_switch dac4_sw trim_p4 VREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* output stack: 18 fingers of 3/0.5 per level, each upper device in the p-well at out_mid
+* output stack: 10 fingers of 3/0.5 per level, each upper device in the p-well at out_mid
 * Short devices with their bodies at their sources carry about five times the current of the
 * 1.5/1 device per unit of gate area, which sets how fast VREF settles at the cold corners.
 Xout_upper0 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -291,14 +304,6 @@ Xout_upper6 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 
 Xout_upper7 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xout_upper8 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xout_upper9 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_upper10 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_upper11 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_upper12 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_upper13 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_upper14 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_upper15 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_upper16 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_upper17 VREF VREF out_mid out_mid sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xout_lower0 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xout_lower1 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xout_lower2 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -309,17 +314,9 @@ Xout_lower6 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as
 Xout_lower7 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xout_lower8 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xout_lower9 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_lower10 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_lower11 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_lower12 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_lower13 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_lower14 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_lower15 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_lower16 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_lower17 out_mid out_mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * p-well of the upper level and its deep n-well at VDD, perimeter only
-XJout out_mid VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.001 perim=92
-XJdeep VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0.001 perim=132
+XJout out_mid VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.001 perim=60
+XJdeep VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0.001 perim=100
 
 * ready detector
 * 20 fF MIM starts ok_wait at VDD, so REF_OK is low and the kicks run from power-on
@@ -357,7 +354,7 @@ Xok_reset_a ok_timer ok_wait VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1
 Xok_reset_b ok_timer pre_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * a 0.5/20 core copy charges the MIM, about 2 nA at tt
 Xok_charge ok_timer core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xok_timer_cap ok_timer VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+Xok_timer_cap ok_timer VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * minimum inverters: REF_OK follows the timer
 Xok_mid_p ok_c ok_timer VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xok_mid_n ok_c ok_timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
