@@ -338,9 +338,10 @@ Xok_inv_p ok_b ok_wait VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as
 Xok_inv_n ok_b ok_wait VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VREF pre-charge
-* 4/0.5 sense on VREF against a 0.5/20 core copy: pre_n stays high until VREF passes about 0.3 V
+* 16/0.5 sense on VREF against a 0.5/20 core copy: pre_n stays high until VREF passes about 0.3 V,
+* well below code 0 at every corner, so the pre-charge never holds a shallow code
 Xpre_load pre_n core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xpre_sense pre_n VREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpre_sense pre_n VREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * minimum inverter: pre_p is low while VREF is low
 Xpre_inv_p pre_p pre_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xpre_inv_n pre_p pre_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
