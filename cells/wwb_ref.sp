@@ -145,7 +145,7 @@ Xrep_diode6 rep_p rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.
 Xrep_diode7 rep_p rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xrep_diode8 rep_p rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xrep_diode9 rep_p rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* replica of the output stack: 16 fingers of the 1.5/1 sense device per level
+* replica stack: 16 fingers of the 1.5/1 sense device per level; the DAC multiplies its current into the output stack
 Xrep_upper0 rep rep rep_mid VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xrep_upper1 rep rep rep_mid VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xrep_upper2 rep rep rep_mid VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
