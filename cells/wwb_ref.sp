@@ -109,6 +109,9 @@ Xmean_out_diode mean_out mean_out VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.5
 * until the ready detector sees the replica voltage, then its switch opens
 Xmean_kick mean_kick_d core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmean_kick_sw mean_gate ok_b mean_kick_d VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clamp: while the switch is open, the 2/20 drain floats and took a non-physical solution near
+* -3.9 V in the system bench at tt; off with its gate at VSS while the node sits at or above VSS
+Xmean_kick_clamp VSS VSS mean_kick_d VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference stack
 * two copies of the mean current bias the base diode
@@ -134,6 +137,8 @@ Xfollower rep_p level rep VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 * 2/20 core copy kicks the follower gate the same way
 Xlevel_kick level_kick_d core_pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xlevel_kick_sw level ok_b level_kick_d VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clamp, as on the other kick
+Xlevel_kick_clamp VSS VSS level_kick_d VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ten 0.5/2 units: replica current mirror input
 Xrep_diode0 rep_p rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xrep_diode1 rep_p rep_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58

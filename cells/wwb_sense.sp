@@ -1,6 +1,6 @@
 * wwb_sense: diode-stack divider between VREF and the well
 
-.subckt wwb_sense VREF VTAP VWELL BOOST RUN VDD VSS
+.subckt wwb_sense VREF VTAP VWELL BOOST REF_OK VDD VSS
 
 * boost select
 * minimum inverter, static input
@@ -8,12 +8,14 @@ XPI BOOSTB BOOST VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 p
 XNI BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tap reset
-* While the pump may not run, the tap is held at VSS. At power-on the VDD ramp and the well's
-* lift couple a few hundred mV into the tap, which the stack's picoamp currents can't remove
-* before the pump starts. From VSS the tap errs toward a stop, so the first pump-down follows
-* the stack's own restoring current instead of overshooting the target.
-XPR RSTN RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNR RSTN RUN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Until REF_OK rises the tap is held at VSS. At power-on the VDD ramp and the well's lift
+* couple a few hundred mV into the tap, which the stack's nanoamp currents remove only slowly.
+* The reset ends with REF_OK, not with the pump's start, so that during the clock gate's start
+* delay the stack lifts the tap from VSS, the trip point, toward its level with the well at VSS.
+* A tap released at VSS as the pump starts was pushed past the trip by the first transfer and
+* ended BOOST at once.
+XPR RSTN REF_OK VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR RSTN REF_OK VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * long channel: off at zero VGS with pA of leakage, strong enough to empty the tap in ns
 XTR VTAP RSTN VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -6,7 +6,7 @@
 XREF VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBN REF_OK wwb_ref
 
 * sense divider and comparator
-XSENSE VREF VTAP VWELL BOOST RUN VDD VSS wwb_sense
+XSENSE VREF VTAP VWELL BOOST REF_OK VDD VSS wwb_sense
 XCOMP VTAP IBN PUMP_REQ VDD VSS wwb_comp
 
 * clock gate, phases and pump
