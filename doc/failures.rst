@@ -348,3 +348,18 @@ pump:
 
 None was kept. The overshoot itself has to shrink, for example with a clamp
 that has gate drive near a discharged well, before the 0.3 V row can hold.
+
+BOOST ended by the first transfer
+---------------------------------
+
+With the larger comparator and its 155 fF on the tap, the system bench at tt
+(``signoff sim``, schematic) ended BOOST 0.3 us after the pump started, and
+the weak half alone pumped the well, 0.545 V in the settled window. The tap's
+reset held it at VSS, which is the trip point, until the pump started, and the
+first transfer moved the tap past the falling trip before the stack's nanoamp
+currents could lift it. The reset now ends with REF_OK, so that the tap rises
+during the clock gate's start delay: at tt the settled depth is 0.572 V and the
+settle time 145.6 us. At ss and 0 C the stack's currents are far smaller, the
+tap is still near VSS when the pump starts, and the well reaches only 0.13 V by
+180 us. A tap reset that leaves the tap at its own level with the well at VSS,
+half of VREF, is the fix still to be made.
