@@ -56,9 +56,9 @@ ramps: gen layout
 	@for corner in $(RAMP_CORNERS); do \
 	  ( for ramp in $(RAMP_TIMES); do \
 	      echo "ramps: $$corner, $$ramp s ramp, started"; \
-	      $(SIGNOFF) sim benches/ramps.toml ramp --corner $$corner --at ramp=$$ramp \
-	        > build/ramps/$$corner-$$ramp.log 2>&1 || echo "ramps: $$corner, $$ramp s ramp failed"; \
-	      grep -h "^ramp $$corner" build/ramps/$$corner-$$ramp.log || true; \
+	      $(SIGNOFF) sim benches/ramps.toml ramp --corner $$corner --at ramp=$$ramp --out build/ramps/$$corner-$$ramp \
+	        > build/ramps/$$corner-$$ramp.txt 2>&1 || echo "ramps: $$corner, $$ramp s ramp failed"; \
+	      grep -h "^ramp $$corner" build/ramps/$$corner-$$ramp.txt || true; \
 	    done ) & \
 	done; wait
 
@@ -71,9 +71,9 @@ crossings: gen layout
 	@for corner in $(CROSSINGS); do \
 	  ( for bench in $(CROSSING_BENCHES); do \
 	      echo "crossings: $$bench at $$corner started"; \
-	      $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner \
-	        > build/crossings/$$corner-$$bench.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
-	      grep -h "^row \|^$$bench $$corner" build/crossings/$$corner-$$bench.log || true; \
+	      $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner-$$bench \
+	        > build/crossings/$$corner-$$bench.txt 2>&1 || echo "crossings: $$bench at $$corner failed"; \
+	      grep -h "^row \|^$$bench $$corner" build/crossings/$$corner-$$bench.txt || true; \
 	    done ) & \
 	done; wait
 
