@@ -164,7 +164,9 @@ the figures are in the README's results and in ``signoff/pending``.
        3 take 0.6 to 1 ms to settle, so settle, ref_start and ripple fail at
        ss.
      - serious
-     - ``wwb_ref`` redesigned for speed within 150 nA.
+     - ``wwb_ref`` drives VREF from short isolated output devices at four
+       times the DAC current and pre-charges VREF at power-on, within 94 nA
+       at tt; the cold corners are still slow.
      - ``ref_block`` (rows on start, one-code and span steps and current);
        ``system`` (rows ``settle``, ``ref_start``).
    * - R2
@@ -192,7 +194,8 @@ the figures are in the README's results and in ``signoff/pending``.
      - A non-physical 9 V solution at a floating node of the reference's
        triode chain hides every junction and oxide figure of the scans.
      - serious
-     - Mended in ``wwb_ref``; project rows on the system scan.
+     - Clamp diodes bound every node of the core's triode chain and the two
+       kick nodes; project rows on the system scan.
      - ``ref_block`` (internal nodes above VDD); ``system`` (rows
        ``system_junction``, ``system_oxide``); ``extremes`` (rows
        ``junction``, ``oxide``).
@@ -222,8 +225,9 @@ the figures are in the README's results and in ``signoff/pending``.
      - The comparator's 0.6 to 0.8 us delay was not listed; the crossings
        row named clock-domain crossings.
      - minor
-     - Both listed in ``signoff/pending`` as they are.
-     - ``comp_block`` (delay row); ``make crossings``.
+     - The delay is the project row ``comp_delay``, open in
+       ``signoff/pending``; the crossings are ``make crossings``.
+     - ``comp_block`` (row ``comp_delay``); ``make crossings``.
    * - C1, C2
      - The code where the PTAT term balances moves with the corner, so a
        corner trimmed away from it drifts beyond 25 mV.

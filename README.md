@@ -8,7 +8,11 @@ wetwell-bias is SKY130 hard IP that holds the isolated p-well under the NMOS of 
                  \--REF_OK--------------------------------------------------- -/----------------> wwb_clamp (VWELL to VSS while EN or REF_OK is low)
 ```
 
-This is the first transistor-level cut. Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well, and the load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well. Nothing is drawn yet, so every figure below comes from the schematic.
+Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
+
+![pump core layout](doc/layout_pump.png)
+
+The well lump is a perimeter-only instance of the kit's p-well to deep n-well card, because the card's series resistance breaks the transient at the well's real area. Its saturation current (jsw) is 45% of what the area card (js) gives a 4.52e5 um2 well, 2.9 pA against 6.6 pA at 27 C, so the lump leaks about 0.7 nA less than a real well at 70 C.
 
 ## Results
 
@@ -45,7 +49,9 @@ The subcircuit is `wwb_top VDD VSS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VWELL` i
 
 ## Operation
 
-During power-on the clamp holds the well at VSS, first through a ramp diode and then through a power-on clamp whose gate follows VDD while REF_OK is low. When REF_OK and EN are both high, the clock gate waits about 15 clock cycles for VREF to settle, while the sense tap is held at VSS. Then the clamp releases and BOOST runs both pump halves until the comparator first stops them. While BOOST is high half of each upper sense device leaves the stack, which moves the trip about 55 mV shallow, so the strong half stops short of the target and the weak half (0.25 pF per phase) finishes. In regulation the clock gate decides before each CLK edge, rising and falling, whether that edge may advance the pump by one phase. EN low stops the pump and clamps the well back to VSS.
+During power-on the clamp holds the well at VSS, first through a ramp diode and then through a power-on clamp whose gate follows VDD while REF_OK is low. REF_OK rises once a timer in the reference has run out after VREF passed its pre-charge level. When REF_OK rises, the sense tap is released from VSS, and once EN is high the clock gate waits about 15 clock cycles before it lets the pump start. Then the clamp releases and BOOST runs both pump halves until the comparator first stops them. While BOOST is high half of each upper sense device leaves the stack, which moves the trip about 55 mV shallow, so the strong half stops short of the target and the weak half (0.25 pF per phase) finishes. In regulation the clock gate decides before each CLK edge, rising and falling, whether that edge may advance the pump by one phase. EN low stops the pump and clamps the well back to VSS.
+
+The VDD ramp must take at least 5 us and may take up to 1 ms. A faster ramp couples more current through the array's 200 pF from deep n-well to p-well than the clamp's ramp diode can carry below 0.5 V at ss and 0 C. `make ramps` runs power-on at both ends of the range at tt and ss; see "Ramp range" below.
 
 ## Using it
 
