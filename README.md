@@ -93,10 +93,11 @@ The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-l
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and `wwb_top` |
+| cells/ | one SPICE subcircuit a block, and `wwb_top`; `wwb_pump_core` is the drawn part of `wwb_pump` |
+| layout/ | the klayout.db script that draws the pump core, and the script that renders its picture |
 | array/ | the 8T cell, the array load and the generated pattern includes |
 | benches/ | the benches and the trim stimulus |
 | wwb/ | measurements, the device scan and the include generators |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the configuration, the copied lock and the pending list |
-| doc/ | design failures, the design review and the step-limit study (numerics.rst) |
+| signoff/ | the configurations (`wetwell.toml` for the generator, `pump.toml` for the drawn pump core), the copied lock and the pending list |
+| doc/ | design failures, the design review, the mismatch budget (mismatch.rst), the step-limit study (numerics.rst) and the layout picture |
