@@ -72,6 +72,15 @@ Xstart_hold4 start_hold_5 core_pg start_hold_4 VDD sky130_fd_pr__pfet_01v8 w=0.5
 Xstart_hold5 start_hold_6 core_pg start_hold_5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xstart_hold6 start_hold_7 core_pg start_hold_6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xstart_hold7 start_z core_pg start_hold_7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* chain clamps: the inner nodes of the 0.5/20 chain took a non-physical solution near -3.2 V
+* in the system bench; each clamp is off with its gate at VSS while its node sits above VSS
+Xstart_hold_clamp1 VSS VSS start_hold_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstart_hold_clamp2 VSS VSS start_hold_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstart_hold_clamp3 VSS VSS start_hold_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstart_hold_clamp4 VSS VSS start_hold_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstart_hold_clamp5 VSS VSS start_hold_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstart_hold_clamp6 VSS VSS start_hold_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstart_hold_clamp7 VSS VSS start_hold_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the core has a second stable state with the resistor in weak inversion (core_h near 0.5 V),
 * so the detector watches core_h and releases the injector only once core_h passes about 0.8 V
 Xstart_sense_a start_z core_h start_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -335,6 +344,14 @@ Xok_hold4 ok_hold_5 core_pg ok_hold_4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=
 Xok_hold5 ok_hold_6 core_pg ok_hold_5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xok_hold6 ok_hold_7 core_pg ok_hold_6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xok_hold7 ok_wait core_pg ok_hold_7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* chain clamps, as on the start-up hold chain
+Xok_hold_clamp1 VSS VSS ok_hold_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xok_hold_clamp2 VSS VSS ok_hold_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xok_hold_clamp3 VSS VSS ok_hold_3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xok_hold_clamp4 VSS VSS ok_hold_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xok_hold_clamp5 VSS VSS ok_hold_5 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xok_hold_clamp6 VSS VSS ok_hold_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xok_hold_clamp7 VSS VSS ok_hold_7 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * two stacked 1/1 devices on the replica voltage pull ok_wait down once it passes about 0.4 V
 Xok_sense_a ok_wait rep ok_s VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xok_sense_b ok_s rep VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

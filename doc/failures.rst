@@ -363,3 +363,16 @@ settle time 145.6 us. At ss and 0 C the stack's currents are far smaller, the
 tap is still near VSS when the pump starts, and the well reaches only 0.13 V by
 180 us. A tap reset that leaves the tap at its own level with the well at VSS,
 half of VREF, is the fix still to be made.
+
+Non-physical nodes in long-channel chains
+-----------------------------------------
+
+The reference's core chain of seven 0.5/20 nfets reached 9.1 V at an inner
+node during the VDD ramp, whatever the step limit or method. Diode-connected
+clamps now bound each inner node of that chain. In the system bench the same
+kind of solution then appeared at other floating long-channel nodes of the
+reference: the drains of the two 2/20 kick devices near -3.9 V, and the inner
+nodes of the two 0.5/20 pfet hold chains near -3.2 V (clean-clone run of
+.ci/run, schematic). Each of those nodes now has an nfet clamp to VSS, off with
+its gate at VSS while the node sits above VSS. The reference bench alone had
+shown none of them, so the system scan is the check.
