@@ -1,4 +1,4 @@
-mismatch: generator at the nominal code, well pre-charged, regulated level after BOOST
+mismatch: generator at the nominal code, well pre-charged, level of the first pump stop without boost
 
 * supplies
 VDD vdd 0 {vdd}
@@ -26,12 +26,8 @@ XDUT vdd 0 clk en tl th th tl th vwell wwb_top
 * 100 pF at 0.60 V depth and 1.80 V, the bottom area folded into the perimeter as in the array
 XWELL vwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98e5
 
-* the array cells' own well current, which the lump leaves out: 5.4 nA at a depth of 0.60 V at tt
-* in the array bench, so the limit cycle lasts as long as with the whole array
-ICELLS vwell 0 -5.4n
-
-* well 50 mV shallow of the target, beyond three sigma of the samples, so the first decision pumps
-.ic v(vwell)=-0.55
+* well 100 mV shallow of the target, beyond the spread of the samples, so the first decision pumps
+.ic v(vwell)=-0.50
 
 * start delay over and BOOST low, as in regulation
 * At the slow corner the operating point leaves the start delay counting, so the clamp would
@@ -41,11 +37,11 @@ ICELLS vwell 0 -5.4n
 
 * Steps of at most 50 ns, as in the command benches; the step control still resolves
 * each edge. doc/numerics.rst compares 50 ns with shorter limits.
-* A limit cycle lasts about 100 us at tt (stops at 11.7 and 112.6 us without mismatch), so the
-* run ends at 160 us, after the second stop with margin for the samples' spread.
-.tran 10n 160u 0 50n
+.tran 10n 100u 0 50n
 .control
 save v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)
+* the figure is the first stop with BOOST low, so the run ends just after it
+stop when time > 1u when v(xdut.pump_req) < 0.05 when v(xdut.boost) < 0.5
 run
 wrdata mismatch.txt v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)
 .endc

@@ -143,25 +143,34 @@ def test_ref_ok_that_never_rises_fails(tmp_path):
         post.power_on(tmp_path, "run", 150e-6, 180e-6, ref_ok=True)
 
 
-def test_after_boost_mean_between_stops_with_boost_low(tmp_path, monkeypatch):
-    # a boost stop at 10 us, then stops with BOOST low at 20 and 60 us; the well sits at
-    # 0.60 V from 20 to 40 us and at 0.62 V from 40 to 60 us
-    time = np.linspace(0, 80e-6, 8001)
-    well = -np.where(time < 20e-6, 0.5, np.where(time < 40e-6, 0.60, 0.62))
-    request = np.where((time < 10e-6) | ((time > 15e-6) & (time < 20e-6))
-                       | ((time > 55e-6) & (time < 60e-6)), 1.8, 0.0)
-    boost = np.where(time < 12e-6, 1.8, 0.0)
-    write(tmp_path / "run.txt", time, well, np.full_like(time, 1.8), request, boost)
-    lines = []
-    monkeypatch.setattr(post, "print_figure", lambda name, value: lines.append((name, value)))
-    post.after_boost(tmp_path, "run")
-    assert lines == [("depth_v", pytest.approx(0.61, abs=1e-3))]
+def test_ref_ok_time_and_vref_error(tmp_path, monkeypatch):
+    # VREF reaches 0.6 V at 40 us; REF_OK rises at 20 us, when VREF is at half its value
+    time = np.linspace(0, 180e-6, 18001)
+    vdd = np.clip(time / 10e-6, 0, 1) * 1.8
+    well = -0.6 * np.clip(time / 60e-6, 0, 1)
+    vref = 0.6 * np.clip(time / 40e-6, 0, 1)
+    ref_ok = np.where(time >= 20e-6, vdd, 0.0)
+    zero = np.zeros_like(time)
+    write(tmp_path / "run.txt", time, well, vdd, vref, ref_ok, zero, zero, zero)
+    lines = {}
+    monkeypatch.setattr(post, "print_figure", lambda name, value: lines.__setitem__(name, value))
+    post.power_on(tmp_path, "run", 150e-6, 180e-6, ref_ok=True)
+    assert lines["refok_us"] == pytest.approx(20 - 9, abs=0.02)
+    assert lines["refok_error_pct"] == pytest.approx(50, abs=0.1)
 
 
-def test_after_boost_with_one_stop_fails(tmp_path):
-    time = np.linspace(0, 30e-6, 3001)
-    ones = np.full_like(time, 1.8)
-    request = np.where(time < 10e-6, 1.8, 0.0)
-    write(tmp_path / "run.txt", time, -0.6 * ones, ones, request, 0 * ones)
+def test_window_from_supply_and_short_run(tmp_path, monkeypatch):
+    power_on_run(tmp_path, lambda time: 0.6 * np.clip(time / 40e-6, 0, 1))
+    lines = {}
+    monkeypatch.setattr(post, "print_figure", lambda name, value: lines.__setitem__(name, value))
+    # VDD passes 90% at 9 us, so 140 to 170 us after it is 149 to 179 us
+    post.power_on(tmp_path, "run", 140e-6, 170e-6, from_supply=True)
+    assert lines["depth_v"] == pytest.approx(0.6, abs=1e-4)
     with pytest.raises(measure.MeasureError):
-        post.after_boost(tmp_path, "run")
+        post.power_on(tmp_path, "run", 150e-6, 180e-6, from_supply=True)
+
+
+def test_ref_ok_that_never_rises_fails(tmp_path):
+    power_on_run(tmp_path, lambda time: 0.6 * np.clip(time / 40e-6, 0, 1))
+    with pytest.raises(measure.MeasureError):
+        post.power_on(tmp_path, "run", 150e-6, 180e-6, ref_ok=True)

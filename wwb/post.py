@@ -154,18 +154,6 @@ def regulated(folder, name, stops):
     print_figure("idd_ua", idd * 1e6)
 
 
-def after_boost(folder, name, stops=2):
-    """Regulated mean depth between pump stops with BOOST low."""
-    time, v = measure.read_wrdata(folder / f"{name}.txt", ["well", "vdd", "request", "boost"])
-    level = 0.5 * float(v["vdd"][-1])
-    edges = [edge for edge in measure.falling_edges(time, v["request"], level)
-             if v["boost"][int(np.searchsorted(time, edge))] < level]
-    if len(edges) < stops:
-        raise measure.MeasureError(f"only {len(edges)} pump stops with BOOST low, "
-                                   f"{stops} needed")
-    print_figure("depth_v", measure.mean(time, -v["well"], edges[0], edges[stops - 1]))
-
-
 def first_stop(folder, name):
     """Depth at which the loop first stops the pump with BOOST low."""
     time, v = measure.read_wrdata(folder / f"{name}.txt", ["well", "vdd", "request", "boost"])
@@ -198,9 +186,6 @@ def main(argv=None):
     two.add_argument("--scan", action="store_true", help="also read the device scan")
     three = sub.add_parser("first_stop", help="the level of the first pump stop")
     three.add_argument("name", help="wrdata file stem")
-    four = sub.add_parser("after_boost", help="the regulated level once BOOST has ended")
-    four.add_argument("name", help="wrdata file stem")
-    four.add_argument("--stops", type=int, default=2, help="pump stops to average between")
     sub.add_parser("scan", help="only the device scan")
     args = parser.parse_args(argv)
 
@@ -213,8 +198,6 @@ def main(argv=None):
             regulated(folder, args.name, args.stops)
         elif args.kind == "first_stop":
             first_stop(folder, args.name)
-        elif args.kind == "after_boost":
-            after_boost(folder, args.name, args.stops)
         if args.kind == "scan" or getattr(args, "scan", False):
             scan_figures(folder, getattr(args, "load_apart", False))
     except (measure.MeasureError, scan.ScanError) as error:
