@@ -376,3 +376,15 @@ nodes of the two 0.5/20 pfet hold chains near -3.2 V (clean-clone run of
 .ci/run, schematic). Each of those nodes now has an nfet clamp to VSS, off with
 its gate at VSS while the node sits above VSS. The reference bench alone had
 shown none of them, so the system scan is the check.
+
+Regulated mean under mismatch
+-----------------------------
+
+The mismatch bench was changed to take the regulated mean between the first
+two pump stops after BOOST, with the array cells' 5.4 nA of well current on the
+lump. Without mismatch a limit cycle at tt lasts about 100 us (stops at 11.7
+and 112.6 us, ``signoff sim``, schematic), but in the clean-clone trial run 27
+of the 30 samples had not closed their first cycle within 160 us, so the row
+had no value. Thirty samples of a whole cycle would take about 100 CPU-minutes.
+The bench takes the first stop with BOOST low again, 11.7 mV sigma over the
+same 30 samples' files, and the regulated mean stays on the pending list.
