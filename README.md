@@ -55,13 +55,16 @@ The VDD ramp must take at least 5 us and may take up to 1 ms. A faster ramp coup
 
 ## Using it
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, KLayout's Python module, Magic and Netgen, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 On a fresh machine:
 
 ```
 make sim     # the whole circuit at typical: settled depth, settle time, read errors, then the supply current
-make test    # what CI runs: the pytest suite, signoff run signoff/wetwell.toml, then signoff/pending
+make test    # what CI runs: the pytest suite, signoff run of signoff/pump.toml and signoff/wetwell.toml, then signoff/pending
+make layout  # draws the pump core into build/layout/wwb_pump.gds
+make ramps   # power-on at the 5 us and 1 ms ends of the VDD ramp range, tt and ss, outside CI
+make crossings  # the block benches and the system bench at the crossings of the ranges, outside CI
 ```
 
 `make sim` prints the system bench's `depth_v`, `settle_us` and `read_errors` and the supply bench's `idd_ua`.
