@@ -51,7 +51,16 @@ The subcircuit is `wwb_top VDD VSS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VWELL` i
 
 During power-on the clamp holds the well at VSS, first through a ramp diode and then through a power-on clamp whose gate follows VDD while REF_OK is low. REF_OK rises once a timer in the reference has run out after VREF passed its pre-charge level. When REF_OK rises, the sense tap is released from VSS, and once EN is high the clock gate waits about 15 clock cycles before it lets the pump start. Then the clamp releases and BOOST runs both pump halves until the comparator first stops them. While BOOST is high half of each upper sense device leaves the stack, which moves the trip about 55 mV shallow, so the strong half stops short of the target and the weak half (0.25 pF per phase) finishes. In regulation the clock gate decides before each CLK edge, rising and falling, whether that edge may advance the pump by one phase. EN low stops the pump and clamps the well back to VSS.
 
-The VDD ramp must take at least 5 us and may take up to 1 ms. A faster ramp couples more current through the array's 200 pF from deep n-well to p-well than the clamp's ramp diode can carry below 0.5 V at ss and 0 C. `make ramps` runs power-on at both ends of the range at tt and ss; see "Ramp range" below.
+The VDD ramp must take at least 5 us. A faster ramp couples more current through the array's 200 pF from deep n-well to p-well than the clamp's ramp diode can carry below 0.5 V at ss and 0 C. `make ramps` runs power-on at the 5 us end and at a 1 ms ramp, at tt and ss, on the well lump:
+
+| Ramp | Corner | Highest well voltage during the ramp | REF_OK after VDD at 90% | VREF error when REF_OK rises |
+|---|---|---|---|---|
+| 5 us | tt | 0.443 V | 34.3 us | 3.7% |
+| 5 us | ss | 0.484 V | 19.6 us | 17.0% |
+| 1 ms | tt | no figure: ngspice stopped at 154 us, with VDD at 0.28 V, on a time step too small at a trim driver of the bench | | |
+| 1 ms | ss | see `signoff/pending` (item ramp-range) | | |
+
+These figures come from the schematic with the pump core extracted (`make ramps` on this machine). The slow end of the range is therefore not shown yet, and the 1 ms figure above is no bound.
 
 ## Using it
 
