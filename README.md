@@ -16,23 +16,27 @@ The well lump is a perimeter-only instance of the kit's p-well to deep n-well ca
 
 ## Results
 
-All figures come from the schematic, from the run of `.ci/run` on a clean clone of commit 4ac02bc on this machine, which differs from this version only in the system post's settle rule and in text (`signoff run signoff/wetwell.toml`, every corner that a row names), except where a row says otherwise. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints.
+The figures come from the run of `.ci/run` on a clean clone of commit 7723eac on this machine, which differs from this version only in text and in `signoff/pending` (`signoff run` of every configuration, at every corner that a row names). The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints.
 
-| Row | Limit | Figure | Bench |
-|---|---|---|---|
-| main_tt: settled depth from power-on at tt | 0.57 to 0.63 V | 0.602 V, met | system |
-| main: read errors after power-on | 0 | 0 at all five corners | system |
-| settle: to within 5% from VDD at 90% | at most 150 us | 117 us tt, 62 us ff; at ss the well follows a VREF that has not settled by 180 us (pending; the system post read again on the CI run's folders) | system |
-| ref_start | at most 50 us | 75 us tt, 54 us ff, beyond 171 us ss (pending) | system |
-| supply current in regulation at tt | at most 1.0 uA | 0.43 uA, met | supply |
-| ripple with 50 nA added | at most 30 mV | 5.9 mV tt, 4.6 mV ss, 10.2 mV ff | ripple |
-| trim span | 0.45 V and 0.75 V | 0.39 to 0.89 V tt, 0.34 to 0.85 V ss, 0.33 to 0.90 V ff | trim |
-| trim step | at most 20 mV | 17.4 mV tt, 25.6 mV ss (pending), 19.8 mV ff | trim |
-| trim_temp: trimmed at 27 C, 0 to 70 C | at most 25 mV | 8.6 mV tt, 20.7 mV ss, 10.9 mV ff | trimtemp |
-| write-read at the -0.45 V and -0.75 V codes | 0 errors | 0 at all five corners, each with the well pre-charged at its code | extremes |
-| junction and oxide at the span's ends | 2.8 V, 1.98 V | 8.5 to 21.2 V at a non-physical node of the reference (pending) | extremes |
-| EN falling 5 ns after a CLK edge | 1.98 V oxide, 0.3 V forward, 2.8 V junction | 1.76 to 2.20 V, 0.39 to 0.55 V, 2.48 to 2.92 V over the five corners (pending) | en_edge |
-| sigma before trim, tt | at most 20 mV | 26.0 mV over 29 of 30 samples, from their post logs; sample 24 gives no value (pending) | mismatch |
+| Row | Limit | Figure | Source | Bench |
+|---|---|---|---|---|
+| main_tt: settled depth from power-on at tt | 0.57 to 0.63 V | 0.573 V, met | schematic, pump extracted | system |
+| main: read errors after power-on | 0 | 0 at all five corners | schematic, pump extracted | system |
+| settle: to within 5% from VDD at 90% | at most 150 us | 146 us tt, 107 us ff; beyond 171 us at ss (pending) | schematic, pump extracted | system |
+| floor | at most 0.80 V | 0.60 V tt, 0.62 V ff, 0.13 V ss | schematic, pump extracted | system |
+| ref_start | at most 50 us | 64.6 us tt, 107.5 us ss, 87.6 us ff (pending) | schematic, pump extracted | system |
+| supply current in regulation at tt | at most 1.0 uA | 0.299 uA, met | schematic, pump extracted | supply |
+| ripple with 50 nA added | at most 30 mV | 12.6 mV tt, 12.8 mV ss, 13.5 mV ff, met | schematic, pump extracted | ripple |
+| trim span | 0.45 V and 0.75 V | 0.41 to 0.89 V tt, 0.37 to 0.94 V ff; ss gives no value (pending) | schematic, pump extracted | trim |
+| trim step | at most 20 mV | 17.2 mV tt, 20.5 mV ss, 20.5 mV ff (pending) | schematic, pump extracted | trim |
+| trim_temp: trimmed at 27 C, 0 to 70 C | at most 25 mV | 4.3 mV tt, 10.5 mV ss, 14.1 mV ff, met | schematic, pump extracted | trimtemp |
+| write-read at the -0.45 V and -0.75 V codes | 0 errors | 0 at all five corners, the well within 1.7% of each code's regulated level when the pattern starts | schematic, pump extracted | extremes |
+| junction and oxide at the span's ends | 2.8 V, 1.98 V | up to 3.64 V and 3.03 V at floating stack nodes of the non-overlap generator and the array cells (pending) | schematic, pump extracted | extremes |
+| sigma before trim, tt | at most 20 mV | 10.9 mV over 30 samples, met, taken at the first pump stop after BOOST (the regulated mean is pending) | schematic, pump extracted | mismatch |
+| leakage_cut (stretch) | at least 3 | 1.87 at ff | schematic | leakage |
+| pump core DRC, LVS and its row | clean, match, 1.98 V | clean (KLayout and Magic), match, 1.46 V | extracted | pump.toml |
+
+Block figures, also from that run: the comparator's offset is 1.83 mV sigma at the tap (comp_mismatch) and the sense stack and comparator together give 5.0 mV at the well (sense_comp_mismatch), both schematic; the reference alone gives 9.86 mV of VREF sigma (ref_mismatch) and draws 94 nA at tt (ref_block), schematic. `doc/mismatch.rst` adds these up.
 
 ## Ports
 
@@ -80,24 +84,28 @@ make crossings  # the block benches and the system bench at the crossings of the
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the corners of `signoff/wetwell.limits.toml`, with a Python measurement in `wwb/post.py` where the deck can't measure itself. Times are those of `signoff sim` of one bench at tt on this machine, with no other run sharing the cores; each ngspice run has one thread.
+Every bench is a plain ngspice deck in `benches/` or a command bench in `wwb/`, run by `signoff` at the corners of `signoff/wetwell.limits.toml`, with a Python measurement in `wwb/post.py` where the deck can't measure itself. The times are the wall times of each bench's runs in the clean-clone run of `.ci/run` at 7723eac, added over its corners and samples; each ngspice run has one thread, and the command benches run two simulations at once, so their CPU time is up to twice the figure.
 
-| Bench | What it runs | Time at tt |
+| Bench | What it runs | Time over its corners |
 |---|---|---|
-| system | power-on from VDD = 0 with the array, code 13, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 8.9 min |
-| trim | command bench: trip level of every code from operating points, one regulated run for the offset | 1.7 min |
-| extremes | command bench: code table and regulated offsets choose the -0.45 V and -0.75 V codes; power-on at the -0.75 V code on the well lump; the array and generator pre-charged at each code, then the write-read pattern; the -0.45 V code stepped to the -0.75 V code on the well lump; device scans of all four runs | 5.7 min, two runs side by side |
-| trimtemp | command bench: code search at 27 C, regulated mean at 0, 27 and 70 C | 1.2 min (ss 10 min) |
-| en_edge | EN dropped 5 ns after a CLK edge, three cases, device scan | 0.5 min |
-| supply | regulation with the array idle, well pre-charged | 4.8 min |
-| ripple | regulation with 50 nA added to the well, generator and well lump | 76 s |
-| mismatch | level of the first pump stop without BOOST, 30 fixed seeds; each run ends at its first stop | 128 s for the 30 samples side by side on 8 cores |
-| leakage | one array column with the well forced to 0 and -0.60 V | 2 s |
-| ref_block | reference alone: start-up, every code, 0, 27 and 70 C | 100 s |
-| pump_block | pump alone: pump-down, weak step, device scan | 5 s |
-| array_block | array alone at forced well levels: pattern and standby current | 35 s |
+| system | power-on from VDD = 0 with the array, code 13, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 43 min (5 corners) |
+| trim | command bench: trip level of every code from operating points, one regulated run for the offset | 14 min (3 corners) |
+| extremes | command bench: code table and regulated offsets choose the -0.45 V and -0.75 V codes; power-on at the -0.75 V code on the well lump; the array and generator pre-charged at each code, then the write-read pattern; the -0.45 V code stepped to the -0.75 V code on the well lump; device scans of all four runs | 45 min (5 corners) |
+| trimtemp | command bench: code search at 27 C, regulated mean at 0, 27 and 70 C | 73 min (3 corners, 40 of them at ss) |
+| en_edge | EN dropped 5 ns after a CLK edge, three cases, device scan | 6.6 min (5 corners) |
+| supply | regulation with the array idle, well pre-charged | 9.8 min |
+| ripple | regulation with 50 nA added to the well, generator and well lump | 7.0 min (3 corners) |
+| mismatch | level of the first pump stop without BOOST, 30 fixed seeds; each run ends at its first stop | 19 min (30 samples) |
+| leakage | one array column with the well forced to 0 and -0.60 V | 1 s |
+| ref_block | reference alone: power-on, code table from operating points at the corner and at 27 C, step transients, drift at the trimmed code | 5.6 min (5 corners) |
+| ref_mismatch | reference alone at code 13, one operating point a sample | 36 s (30 samples) |
+| comp_block | comparator alone: trips on a 1 mV/us ramp, static trips, delay at 2 mV of overdrive, bias at 12, 24 and 48 nA | 1.8 min (5 corners) |
+| comp_mismatch | comparator alone on the ramp, 30 fixed seeds | 75 s (30 samples) |
+| sense_comp_mismatch | sense stack and comparator with VREF held at 0.60 V, the well ramped through the stop, 30 fixed seeds | 7.5 min (30 samples) |
+| pump_block | pump alone (extracted core): pump-down, weak step, device scan | 17 s (5 corners) |
+| array_block | array alone at forced well levels: pattern and standby current | 6.4 min (5 corners) |
 
-`.ci/run` on a clean clone of commit 4ac02bc took 24.6 minutes of wall time and 189 CPU-minutes on 8 cores, 24.4 minutes of it in `signoff run`, and ended SIGNOFF OPEN with every failure on the pending list. The system bench's post was changed after that run, so that the well's settle time counts only once VREF has settled; it was run again on that run's folders, and only the settle figure at ss changed, from 141 us to the 171 us lower bound.
+`signoff/pump.toml` checks the drawn pump core alone: KLayout's DRC on one thread, Magic's DRC, LVS with Magic and Netgen, extraction, the pump bench on the extracted core and the two planted pump faults, in about 20 s. `.ci/run` on the clean clone took 41.5 minutes of wall time and 240 CPU-minutes on 8 cores and ended SIGNOFF OPEN for the generator (every failure on the pending list) and SIGNOFF PASS for the pump core. That is more than the 30 minutes CI aims at, mostly because of the regulated runs at 0 C (pending item ci-time).
 
 The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-line pulses. It writes the accessed cell to 0 with the row in checkerboard, writes the other 15 column cells to 1, reads 0, writes the accessed cell to 1, writes the other column cells to 0, and reads 1. It then strobes the storage nodes of the 30 other simulated cells. Any wrong read or flipped bit counts as one error.
 
