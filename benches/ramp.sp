@@ -15,7 +15,9 @@ VEN en0 0 0
 XENP en en0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XENN en en0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 VTH thi 0 0
-VTL tlo 0 {vdd}
+* The low trim inputs' source ramps with VDD: held at the final VDD above a supply that is
+* still ramping, it stopped the 1 ms runs near VDD = 0.3 V on a time step too small.
+VTL tlo 0 pwl(0 0 {ramp} {vdd})
 XTHP th thi vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTHN th thi 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTLP tl tlo vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -388,3 +388,13 @@ of the 30 samples had not closed their first cycle within 160 us, so the row
 had no value. Thirty samples of a whole cycle would take about 100 CPU-minutes.
 The bench takes the first stop with BOOST low again, 11.7 mV sigma over the
 same 30 samples' files, and the regulated mean stays on the pending list.
+
+Bench source above a ramping supply
+-----------------------------------
+
+Both 1 ms power-on runs of ``make ramps`` stopped near VDD = 0.3 V (154 us at
+tt, 182 us at ss) on a time step too small at node ``tl``, the output of a
+bench inverter for the low trim inputs. Its input source held the final VDD
+from t = 0 while the inverter's supply was still ramping, so its gate sat far
+above its rails. The source now ramps with VDD. The 1 ms runs have not been
+made again.

@@ -61,10 +61,10 @@ The VDD ramp must take at least 5 us. A faster ramp couples more current through
 |---|---|---|---|---|
 | 5 us | tt | 0.443 V | 34.3 us | 3.7% |
 | 5 us | ss | 0.484 V | 19.6 us | 17.0% |
-| 1 ms | tt | no figure: ngspice stopped at 154 us, with VDD at 0.28 V, on a time step too small at a trim driver of the bench | | |
-| 1 ms | ss | see `signoff/pending` (item ramp-range) | | |
+| 1 ms | tt | no figure: ngspice stopped at 154 us, with VDD at 0.28 V, on a time step too small | | |
+| 1 ms | ss | no figure: ngspice stopped at 182 us, the same way | | |
 
-These figures come from the schematic with the pump core extracted (`make ramps` on this machine). The slow end of the range is therefore not shown yet, and the 1 ms figure above is no bound.
+These figures come from the schematic with the pump core extracted (`make ramps` on this machine). The 1 ms runs stopped at a trim driver of the bench whose input source sat at the final VDD above a supply that was still ramping. That source now ramps with VDD, but the 1 ms runs have not been made again, so the slow end of the range is not shown yet.
 
 ## Using it
 
