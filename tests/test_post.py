@@ -141,36 +141,3 @@ def test_ref_ok_that_never_rises_fails(tmp_path):
     power_on_run(tmp_path, lambda time: 0.6 * np.clip(time / 40e-6, 0, 1))
     with pytest.raises(measure.MeasureError):
         post.power_on(tmp_path, "run", 150e-6, 180e-6, ref_ok=True)
-
-
-def test_ref_ok_time_and_vref_error(tmp_path, monkeypatch):
-    # VREF reaches 0.6 V at 40 us; REF_OK rises at 20 us, when VREF is at half its value
-    time = np.linspace(0, 180e-6, 18001)
-    vdd = np.clip(time / 10e-6, 0, 1) * 1.8
-    well = -0.6 * np.clip(time / 60e-6, 0, 1)
-    vref = 0.6 * np.clip(time / 40e-6, 0, 1)
-    ref_ok = np.where(time >= 20e-6, vdd, 0.0)
-    zero = np.zeros_like(time)
-    write(tmp_path / "run.txt", time, well, vdd, vref, ref_ok, zero, zero, zero)
-    lines = {}
-    monkeypatch.setattr(post, "print_figure", lambda name, value: lines.__setitem__(name, value))
-    post.power_on(tmp_path, "run", 150e-6, 180e-6, ref_ok=True)
-    assert lines["refok_us"] == pytest.approx(20 - 9, abs=0.02)
-    assert lines["refok_error_pct"] == pytest.approx(50, abs=0.1)
-
-
-def test_window_from_supply_and_short_run(tmp_path, monkeypatch):
-    power_on_run(tmp_path, lambda time: 0.6 * np.clip(time / 40e-6, 0, 1))
-    lines = {}
-    monkeypatch.setattr(post, "print_figure", lambda name, value: lines.__setitem__(name, value))
-    # VDD passes 90% at 9 us, so 140 to 170 us after it is 149 to 179 us
-    post.power_on(tmp_path, "run", 140e-6, 170e-6, from_supply=True)
-    assert lines["depth_v"] == pytest.approx(0.6, abs=1e-4)
-    with pytest.raises(measure.MeasureError):
-        post.power_on(tmp_path, "run", 150e-6, 180e-6, from_supply=True)
-
-
-def test_ref_ok_that_never_rises_fails(tmp_path):
-    power_on_run(tmp_path, lambda time: 0.6 * np.clip(time / 40e-6, 0, 1))
-    with pytest.raises(measure.MeasureError):
-        post.power_on(tmp_path, "run", 150e-6, 180e-6, ref_ok=True)
