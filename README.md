@@ -105,7 +105,7 @@ Every bench is a plain ngspice deck in `benches/` or a command bench in `wwb/`, 
 | pump_block | pump alone (extracted core): pump-down, weak step, device scan | 17 s (5 corners) |
 | array_block | array alone at forced well levels: pattern and standby current | 6.4 min (5 corners) |
 
-`signoff/pump.toml` checks the drawn pump core alone: KLayout's DRC on one thread, Magic's DRC, LVS with Magic and Netgen, extraction, the pump bench on the extracted core and the two planted pump faults, in about 20 s. `.ci/run` on the clean clone took 41.5 minutes of wall time and 240 CPU-minutes on 8 cores and ended SIGNOFF PASS for the pump core and SIGNOFF FAIL for the generator, only because two rows on the pending list (trim_temp and ref_mismatch_sigma) had been met in that run; they are off the list now. That is more than the 30 minutes CI aims at, mostly because of the regulated runs at 0 C (pending item ci-time).
+`signoff/pump.toml` checks the drawn pump core alone: KLayout's DRC on one thread, Magic's DRC, LVS with Magic and Netgen, extraction, the pump bench on the extracted core and the two planted pump faults, in about 20 s. `.ci/run` on the clean clone of 7723eac took 41.5 minutes of wall time and 240 CPU-minutes on 8 cores and ended SIGNOFF PASS for the pump core and SIGNOFF FAIL for the generator, only because two rows on the pending list (trim_temp and ref_mismatch_sigma) had been met in that run. With those rows removed, `.ci/run` on a clean clone of b1f6a34 gave the same figures, took 36.2 minutes and 211 CPU-minutes, and ended SIGNOFF PASS for the pump core and SIGNOFF OPEN for the generator, every failure on the pending list. That is more than the 30 minutes CI aims at, mostly because of the regulated runs at 0 C (pending item ci-time).
 
 The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-line pulses. It writes the accessed cell to 0 with the row in checkerboard, writes the other 15 column cells to 1, reads 0, writes the accessed cell to 1, writes the other column cells to 0, and reads 1. It then strobes the storage nodes of the 30 other simulated cells. Any wrong read or flipped bit counts as one error.
 
