@@ -42,8 +42,8 @@ layout: build/layout/wwb_pump.gds
 picture: build/layout/wwb_pump.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py build/layout/wwb_pump.gds doc/layout_pump.png
 
-# whole circuit at typical
-sim: gen
+# whole circuit at typical: every bench simulates the drawn pump core, so the layout comes first
+sim: gen layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 	$(SIGNOFF) sim $(CONFIG) supply --corner tt
 
