@@ -260,3 +260,145 @@ the figures are in the README's results and in ``signoff/pending``.
      - minor
      - The weak half is 0.25 pF.
      - ``ripple`` (row ``ripple`` at ff).
+
+Review of the corners landing
+-----------------------------
+
+The landing that drew the pump core and rebuilt the reference and the
+comparator was read netlist by netlist, and its CI was run again on a clean
+clone. Small decks of single blocks and a supply dip of the whole generator
+were run beside it at tt, ss and ff. The table gives each finding with the run
+that will show it mended. A finding marked open stands with its figures in
+``signoff/pending`` until the named rework lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Status and fix
+     - Covered by
+   * - R10
+     - The generator does not start at the cold corners: at 180 us the well
+       is 0.11 V deep at ss and 0.08 V at sf. The reference's nodes after its
+       replica run on about 0.09 nA at ss and 0 C, and the sense tap is reset
+       to VSS, its own trip point.
+     - serious
+     - Open, taken by the cold-corner rework of the reference and the sense
+       tap: every reference node on a few nA at ss and 0 C, the tap preset
+       to its own level, the divider's capacitive ratio equal to the
+       stack's.
+     - ``system`` at ss and sf (rows ``settle``, ``system_pattern_depth``);
+       ``ref_block`` at five corners; ``make ramps`` at 1 us and 1 ms.
+   * - R11
+     - REF_OK does not track VREF: at ss it rises with VREF 16% to 38% below
+       its final value, because its timer runs from a core copy.
+     - serious
+     - Open, taken by the cold-corner rework: REF_OK from VREF itself, or
+       from a timer charged by the current that sets VREF's time constant.
+     - ``ref_block`` (row ``ref_block_ready``) at five corners; ``make
+       ramps``.
+   * - R12
+     - main_tt reads 0.573 V against its 0.57 V bound and settle 146 us
+       against 150 us at tt, so a small change fails either row.
+     - serious
+     - Open, taken by the cold-corner rework, whose faster start leaves a
+       settled well in the 150 to 180 us window.
+     - ``system`` at tt (rows ``main_tt``, ``settle``).
+   * - R13
+     - Trim steps grow at the top codes, because a two-diode stack needs
+       about 570:1 of current over the span and leaves weak inversion:
+       trim_step reads 20.5 mV at ss and ff.
+     - serious
+     - Open, taken by the cold-corner rework: a smaller current ratio (a
+       three-diode stack, about 60:1) and a step at 27 C inside the window
+       that the span at ss and the 18 mV step at ff allow.
+     - ``ref_block`` (rows ``ref_block_step``, ``ref_block_step_ff``);
+       ``trim`` at ss and ff (row ``trim_step``).
+   * - R14
+     - The long-channel delay stages of ``wwb_nonov`` dump channel charge
+       into their outputs: 2.168 V and -0.17 V at ff, unchanged with tighter
+       solver tolerances.
+     - serious
+     - Open, taken by the non-overlap and supply-dip rework: current-starved
+       stages or slower input edges.
+     - ``en_edge`` at ff and fs (row ``en_edge_oxide``); ``system`` (row
+       ``system_oxide``).
+   * - R15
+     - The nor3 pfet stack nodes of ``wwb_nonov`` reach 2.06 V below VSS in
+       the system run at ff; the event is not located.
+     - serious
+     - Open, taken by the non-overlap rework: those nodes saved in the
+       system run at ff, the event found and its cause mended.
+     - ``system`` at ff and fs (rows ``system_junction``,
+       ``system_oxide``).
+   * - R16
+     - The EN edge bench's forward bias at ff reads 0.399 V with the default
+       charge tolerance and 0.486 V with chgtol=1e-17.
+     - serious
+     - Open, taken by the non-overlap rework: every stress bench run again
+       with chgtol and reltol ten times tighter, the tighter setting kept
+       where a figure moves by more than 10 mV.
+     - ``en_edge`` and ``system`` at ff; ``doc/numerics.rst``.
+   * - R17
+     - The pump's plate edges forward-bias the clamp n-wells by 0.35 to
+       0.56 V after three recorded attempts, because each clamp is gated
+       from the opposite node, which sits at the well.
+     - serious
+     - Open, taken by the pump clamp rework: each clamp and its n-well
+       switch driven from an auxiliary node that swings from VSS to -VDD at
+       any depth, and the core redrawn.
+     - ``pump_block`` at ss (row ``pump_block_forward``); ``system_forward``
+       at ss and sf; DRC and LVS of the redrawn core (``signoff/pump.toml``).
+   * - R18
+     - The clamp's level shifter leaves AH and BH floating when CLAMP turns
+       XP1H off, and they rise above VDD: 2.91 V to the well at ff.
+     - serious
+     - Open, taken by the clamp shifter rework: a defined level for both
+       nodes in every state.
+     - ``en_edge`` at ff and fs (row ``en_edge_junction``).
+   * - R19
+     - The 8T cell's read-stack node floats above VDD: 2.85 V to the well at
+       tt and 2.93 V at fs, against 2.40 V for VDD plus the depth.
+     - serious
+     - Open, taken by the load rework: the coupling found and the node held,
+       or the figure stated as a limit of the load.
+     - ``system`` at tt and fs (rows ``system_junction``, ``junction``).
+   * - R20
+     - The comparator's delay is 1.2 to 1.7 us at 2 mV against 0.5 us, and
+       without bias at ss and sf its output rests at 'pump'.
+     - minor
+     - Open, taken by the cold-corner rework: smaller first-stage loads,
+       more second-stage current, a long leaker that rests the output at
+       'stop'.
+     - ``comp_block`` at every corner (rows ``comp_delay``, ``comp_rest``).
+   * - R21
+     - The only circuit fault patches the drawn core's schematic and is
+       caught by LVS alone; no planted slip in a schematic block moves a
+       simulated figure.
+     - minor
+     - Mended: the fault ``trim_bits_swapped`` swaps TRIM0 and TRIM1 at the
+       reference's input buffers. It breaks the monotonic code table, which
+       fails ``ref_block_step`` where that row is met, and moves the code
+       table that the model bench extracts.
+     - ``signoff/wetwell.toml`` fault ``trim_bits_swapped``; ``model``.
+   * - R22
+     - A supply dip to 0.9 V for 20 us leaves the clamp's shifter released,
+       so VDD's return lifts the well to +0.48 V and junctions hold it near
+       +0.45 V for about 110 us; recovery is not shown.
+     - serious
+     - Open, taken by the supply-dip rework: the clamp returns to clamping
+       whenever RUN falls, the well's rise on VDD's return stays under
+       0.5 V, and recovery is shown to the end of the run.
+     - a supply-dip bench at tt, ss and ff, with rows on the well's peak and
+       its return to regulation.
+   * - R23
+     - An EN cycle at ss leaves the well clamped: the shifter stays in its
+       clamping state after RUN rises and holds the well at VSS.
+     - serious
+     - Open, taken by the clamp shifter rework: a shifter that flips in both
+       directions at every corner with margin.
+     - an EN-cycle bench at tt, ss and ff, with a row on the time back to
+       regulation.
