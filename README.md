@@ -78,9 +78,22 @@ make test    # what CI runs: the pytest suite, signoff run of signoff/pump.toml 
 make layout  # draws the pump core into build/layout/wwb_pump.gds
 make ramps   # power-on at the 5 us and 1 ms ends of the VDD ramp range, tt and ss, outside CI
 make crossings  # the block benches and the system bench at the crossings of the ranges, outside CI
+python3 -m wwb.trimcalc tests/cases/trimcalc_linear.csv --target -0.60  # the trim code nearest a well voltage
 ```
 
 `make sim` prints the system bench's `depth_v`, `settle_us` and `read_errors` and the supply bench's `idd_ua`.
+
+The trim calculator (`wwb/trimcalc.py`) chooses a code from a table that you measure at 27 C. The table is a CSV file with the header `code,depth_v` and one row for each code 0 to 31, each with its regulated depth in volts (positive), and lines that start with `#` are comments. Give the target as a well voltage within the specified span of -0.45 to -0.75 V. The calculator prints:
+
+| Line | Meaning |
+|---|---|
+| `code = N` | the chosen code, always the first line |
+| `TRIM[4:0]` | the code as bits, most significant first |
+| `level` | the code's tabulated well voltage and depth |
+| `error` | tabulated level minus target, in mV, negative when the code is deeper |
+| `step shallower`, `step deeper` | the table's steps to the neighbouring codes |
+
+The code whose level lies nearest the target is chosen, and a target exactly halfway between two levels gets the shallower code. The calculator exits with status 2 and a one-line message on stderr for a target outside the span, a target more than half a step beyond code 0 or code 31 of the table, and a garbled table (a missing, repeated or unknown code, a depth that is not a finite positive number, depths that do not rise with the code, a wrong header, an empty or missing file). Benches can call `load_table` and `choose`, which raise `TrimError` in the same cases.
 
 ## Benches
 
@@ -117,7 +130,7 @@ The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-l
 | layout/ | the klayout.db script that draws the pump core, and the script that renders its picture |
 | array/ | the 8T cell, the array load and the generated pattern includes |
 | benches/ | the benches and the trim stimulus |
-| wwb/ | measurements, the device scan and the include generators |
+| wwb/ | measurements, the device scan, the include generators and the trim calculator |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configurations (`wetwell.toml` for the generator, `pump.toml` for the drawn pump core), the copied lock and the pending list |
 | doc/ | design failures, the design review, the mismatch budget (mismatch.rst), the step-limit study (numerics.rst) and the layout picture |
