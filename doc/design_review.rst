@@ -381,8 +381,11 @@ that will show it mended. A finding marked open stands with its figures in
      - minor
      - Mended: the fault ``trim_bits_swapped`` swaps TRIM0 and TRIM1 at the
        reference's input buffers. It breaks the monotonic code table, which
-       fails ``ref_block_step`` where that row is met, and moves the code
-       table that the model bench extracts.
+       fails the new row ``ref_block_step_min`` (smallest step at least
+       7.5 mV, 12.5 to 16.9 mV over the five corners without the fault in
+       schematic runs of ref_block at 3120b33,
+       -16.9 mV at tt with it), and moves the code table that the model
+       bench extracts.
      - ``signoff/wetwell.toml`` fault ``trim_bits_swapped``; ``model``.
    * - R22
      - A supply dip to 0.9 V for 20 us leaves the clamp's shifter released,
