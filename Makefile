@@ -43,9 +43,10 @@ picture: build/layout/wwb_pump.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py build/layout/wwb_pump.gds doc/layout_pump.png
 
 # whole circuit at typical: every bench simulates the drawn pump core, so the layout comes first
+# Both benches go in one call, because signoff sim exits non-zero on a missed row and make would
+# stop before the second bench.
 sim: gen layout
-	$(SIGNOFF) sim $(CONFIG) system --corner tt
-	$(SIGNOFF) sim $(CONFIG) supply --corner tt
+	$(SIGNOFF) sim $(CONFIG) system supply --corner tt
 
 # power-on at both ends of the supported VDD ramp range, tt and ss side by side, outside CI
 RAMP_TIMES := 5e-6 1e-3
