@@ -398,3 +398,17 @@ bench inverter for the low trim inputs. Its input source held the final VDD
 from t = 0 while the inverter's supply was still ramping, so its gate sat far
 above its rails. The source now ramps with VDD. The 1 ms runs have not been
 made again.
+
+First command on a fresh clone
+------------------------------
+
+On a fresh clone ``make sim`` stopped after 2 s on every row with "there is
+no file build/layout/wwb_pump.gds", because its target built the scans but
+not the pump layout that every bench simulates. The target now depends on
+``layout`` as well, and ``tests/test_make.py`` checks on a copied tree
+without ``build/`` that a dry run of each bench target draws the layout and
+writes the scans before its first ``signoff`` line. The next fresh-clone run
+stopped after the system bench, because ``signoff sim`` exits non-zero when a
+row is missed (ref_start, system_junction and system_oxide at tt) and make
+did not go on to the supply bench. Both benches now go in one ``signoff sim``
+call.

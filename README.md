@@ -81,7 +81,7 @@ make crossings  # the block benches and the system bench at the crossings of the
 python3 -m wwb.trimcalc tests/cases/trimcalc_linear.csv --target -0.60  # the trim code nearest a well voltage
 ```
 
-`make sim` prints the system bench's `depth_v`, `settle_us` and `read_errors` and the supply bench's `idd_ua`.
+`make sim` draws the pump core, writes the scan includes and runs the system and supply benches at tt in one `signoff sim` call, which took 9.9 minutes on a fresh clone of 5d4c7f2 with an empty HOME. It prints the system bench's `depth_v` (0.573 V), `settle_us` (146 us) and `read_errors` (0) and the supply bench's `idd_ua` (0.299 uA), schematic with the pump extracted, and a line for each row at tt. Three rows at tt are missed (ref_start, system_junction and system_oxide, all on the pending list), so `signoff sim` and with it `make sim` end with a non-zero status.
 
 The trim calculator (`wwb/trimcalc.py`) chooses a code from a table that you measure at 27 C. The table is a CSV file with the header `code,depth_v` and one row for each code 0 to 31, each with its regulated depth in volts (positive), and lines that start with `#` are comments. Give the target as a well voltage within the specified span of -0.45 to -0.75 V. The calculator prints:
 
