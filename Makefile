@@ -8,7 +8,7 @@ CONFIG := signoff/wetwell.toml
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen layout picture sim test pytest signoff pending ramps crossings clean
+.PHONY: all gen layout picture sim test pytest signoff pending ramps crossings datasheet clean
 
 all: gen layout
 
@@ -79,6 +79,12 @@ crossings: gen layout
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# datasheet tables and plots from the last signoff run and the model's records
+RUNS ?= build/signoff
+
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUNS)
 
 # every configuration in signoff/: the drawn pump alone, then the whole generator
 signoff: gen layout

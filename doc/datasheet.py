@@ -1,0 +1,887 @@
+"""Datasheet tables and plots."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+CONFIGS = ("signoff/wetwell.toml", "signoff/pump.toml")
+HEADER = ["row", "where", "value", "unit", "netlist"]
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+TARGET_DEPTH = 0.60
+NOMINAL_CODE = 13
+TRIM_TEMPS = (0, 27, 70)
+TRIM_LIMIT_MV = 25.0
+PLOT_LIMIT_BYTES = 80_000
+NO_FIGURE = "no figure in this run"
+
+RECORDS = {
+    "trimtemp": ("trimtemp_model.csv", ["corner", "code", "temp_c", "depth_v", "error_mv"]),
+    "ripple": ("ripple_model.csv",
+               ["corner", "load_na", "duration_ms", "mean_depth_v", "ripple_mv", "period_us"]),
+    "limit_cycle": ("limit_cycle_model.csv",
+                    ["corner", "load_na", "duration_ms", "mean_depth_v", "ripple_mv", "period_us"]),
+    "mismatch": ("mismatch_model.csv",
+                 ["sample", "seed", "first_stop_v", "regulated_mean_v", "trimmed_code",
+                  "error_0c_mv", "error_27c_mv", "error_70c_mv"]),
+}
+
+PLOTS = ("datasheet_startup.png", "datasheet_ripple.png", "datasheet_codetable.png",
+         "datasheet_trimtemp.png")
+
+
+class DatasheetError(RuntimeError):
+    """An input that can't give the datasheet its figures."""
+
+
+def say(text):
+    print(f"datasheet: {text}", flush=True)
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str = "typical"
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    unit: str
+    about: str
+    corners: list
+    low: float = None
+    high: float = None
+    samples: int = 0
+    statistic: str = "worst"
+    stretch: bool = False
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+    def limit(self):
+        unit = f" {self.unit}" if self.unit else ""
+        if self.low is not None and self.high is not None:
+            return f"{self.low:g} to {self.high:g}{unit}"
+        if self.high is not None:
+            return f"at most {self.high:g}{unit}"
+        if self.low is not None:
+            return f"at least {self.low:g}{unit}"
+        return "no limit"
+
+    def within(self, value):
+        return ((self.low is None or value >= self.low)
+                and (self.high is None or value <= self.high))
+
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+    netlist: str
+    run: "Run"
+
+    @property
+    def corner(self):
+        return self.where.replace(",", " ").split()[0]
+
+
+@dataclass
+class Run:
+    folder: Path
+    label: str
+    values: list = field(default_factory=list)
+    extracted: list = field(default_factory=list)
+    schematic: list = field(default_factory=list)
+
+    @property
+    def spec(self):
+        return self.folder / "spec"
+
+
+# configuration
+
+def load_toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"can't read {path}: {error}") from error
+
+
+def read_config(root, path):
+    """Corners and rows of one configuration, with those of the files it includes."""
+    data = load_toml(root / path)
+    corners, rows = [], []
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_corners, more_rows = read_config(root, name)
+        corners += more_corners
+        rows += more_rows
+    for entry in data.get("corner", []):
+        passives = entry.get("cap", "typical")
+        corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                              float(entry["temp"]), passives))
+    for entry in data.get("spec", []):
+        rows.append(entry)
+    return corners, rows
+
+
+def load_rows(root, configs=CONFIGS):
+    """Every row of the configurations, each with the corners it holds at."""
+    corners, rows = {}, []
+    for path in configs:
+        found_corners, entries = read_config(root, path)
+        if not found_corners:
+            raise DatasheetError(f"{path} names no corner")
+        for corner in found_corners:
+            corners.setdefault(corner.name, corner)
+        names = [corner.name for corner in found_corners]
+        for entry in entries:
+            rows.append(Row(name=entry["name"], figure=entry["figure"],
+                            unit=entry.get("unit", ""), about=entry.get("about", ""),
+                            corners=entry.get("corners", names), low=entry.get("min"),
+                            high=entry.get("max"), samples=entry.get("samples", 0),
+                            statistic=entry.get("statistic", "worst"),
+                            stretch=entry.get("stretch", False)))
+    say(f"{len(rows)} rows and {len(corners)} corners from {', '.join(configs)}")
+    return corners, rows
+
+
+# run folders
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def read_values(path, run):
+    """The rows of one values.csv, which signoff leaves in a run's spec folder."""
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"can't read {path}: {error}") from error
+    table = list(csv.reader(lines))
+    if not table or table[0] != HEADER:
+        raise DatasheetError(f"{path}: the first line must be {','.join(HEADER)}")
+    values = []
+    for index, fields in enumerate(table[1:], start=2):
+        where = f"{path}, line {index}"
+        if len(fields) != len(HEADER):
+            raise DatasheetError(f"{where}: {len(fields)} fields, expected {len(HEADER)}")
+        row, place, text, unit, netlist = (part.strip() for part in fields)
+        if not row or not place:
+            raise DatasheetError(f"{where}: no row name or no place")
+        values.append(Value(row, place, number(text, where), unit, netlist, run))
+    return values
+
+
+def find_runs(folders, root):
+    """Every run below the given folders that left spec/values.csv."""
+    runs = []
+    for folder in folders:
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise DatasheetError(f"run folder {folder} is missing")
+        found = sorted(set(folder.glob("spec/values.csv")) | set(folder.glob("*/spec/values.csv")))
+        if not found:
+            raise DatasheetError(f"no spec/values.csv under {folder}: run signoff first")
+        for path in found:
+            base = path.parent.parent
+            try:
+                label = str(base.resolve().relative_to(root.resolve()))
+            except ValueError:
+                label = str(base)
+            run = Run(folder=base, label=label)
+            run.values = read_values(path, run)
+            netlists = sorted((base / "netlists").glob("*.spice"))
+            run.schematic = [one.name.split(".")[0] for one in netlists
+                             if one.name.endswith(".schematic.spice")]
+            run.extracted = [one.name.split(".")[0] for one in netlists
+                             if not one.name.endswith(".schematic.spice")]
+            say(f"{len(run.values)} values from {path}")
+            runs.append(run)
+    return runs
+
+
+def read_figures(path):
+    """Every 'name = number' line of a run log."""
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        if math.isfinite(value):
+            found[match.group(1)] = value
+    return found
+
+
+def bench_folder(runs, bench, corner):
+    """Folder of a bench's run at a corner, from the last run folder that holds one."""
+    for run in reversed(runs):
+        folder = run.spec / bench / corner
+        if (folder / "run.log").is_file():
+            return run, folder
+    return None, None
+
+
+def log_figures(runs, bench, corner):
+    run, folder = bench_folder(runs, bench, corner)
+    if folder is None:
+        return None, {}
+    return run, read_figures(folder / "run.log")
+
+
+def run_source(run):
+    """Netlists of a simulated run folder: schematics, with the cells it extracted."""
+    if run.extracted and not run.schematic:
+        return "extracted layout"
+    if not run.extracted:
+        return "schematic"
+    return f"schematic, {', '.join(run.extracted)} extracted"
+
+
+def source(value):
+    """Netlist a value came from, in the words of the datasheet."""
+    words = {"schematic": "schematic", "layout": "extracted layout",
+             "configured": "configured netlists"}.get(value.netlist, value.netlist)
+    if value.netlist != "layout" and value.run.extracted and value.run.schematic:
+        words += f", {', '.join(value.run.extracted)} extracted"
+    return words
+
+
+# figures of the rows
+
+def merge(runs):
+    """Values by row and place; a later run folder replaces an earlier one's value."""
+    merged = {}
+    for run in runs:
+        for value in run.values:
+            key = (value.row, value.where)
+            if key in merged:
+                say(f"{value.row} at {value.where}: {run.label} replaces "
+                    f"{merged[key].run.label}")
+            merged[key] = value
+    table = {}
+    for value in merged.values():
+        table.setdefault(value.row, []).append(value)
+    return table
+
+
+def show(value, unit):
+    text = f"{value:.4g}"
+    return f"{text} {unit}".strip()
+
+
+def ordered(names, order):
+    """Corner names in the order of the row's corners, others after them."""
+    return sorted(names, key=lambda name: (order.index(name) if name in order else len(order),
+                                           name))
+
+
+@dataclass
+class Summary:
+    row: Row
+    values: list
+
+    def extreme(self, pick):
+        best = pick(self.values, key=lambda one: one.value)
+        return f"{show(best.value, self.row.unit)} ({best.corner})"
+
+    def minimum(self):
+        return self.extreme(min) if self.values else NO_FIGURE
+
+    def maximum(self):
+        return self.extreme(max) if self.values else NO_FIGURE
+
+    def typical(self):
+        typical = sorted(one.value for one in self.values if one.corner == "tt")
+        if not typical:
+            return "no tt figure" if self.values else NO_FIGURE
+        if len(typical) == 1:
+            return show(typical[0], self.row.unit)
+        return f"{typical[0]:.4g} to {show(typical[-1], self.row.unit)}"
+
+    def missing(self):
+        measured = {one.corner for one in self.values}
+        return [corner for corner in self.row.corners if corner not in measured]
+
+    def status(self):
+        if not self.values:
+            return NO_FIGURE
+        failed = ordered({one.corner for one in self.values if not self.row.within(one.value)},
+                         self.row.corners)
+        missing = self.missing()
+        if failed:
+            text = f"not met at {', '.join(failed)}"
+        elif missing:
+            text = "met where measured"
+        else:
+            text = "met"
+        if missing:
+            text += f"; no figure at {', '.join(missing)}"
+        if self.row.stretch:
+            text += " (stretch)"
+        return text
+
+    def conditions(self):
+        text = ", ".join(self.row.corners)
+        if self.row.samples:
+            text += f"; {self.row.statistic} of {self.row.samples} mismatch samples"
+        return text
+
+    def runs(self):
+        labels = dict.fromkeys(one.run.label for one in self.values)
+        if not labels:
+            return "no run"
+        return f"{self.row.bench} in " + ", ".join(f"``{label}``" for label in labels)
+
+    def source(self):
+        if not self.values:
+            return "no run"
+        return "; ".join(dict.fromkeys(source(one) for one in self.values))
+
+
+def summarize(rows, runs):
+    table = merge(runs)
+    known = {row.name for row in rows}
+    for name in table:
+        if name not in known:
+            say(f"values of {name} belong to no row of the configurations and are left out")
+    summaries = [Summary(row, table.get(row.name, [])) for row in rows]
+    for summary in summaries:
+        say(f"row {summary.row.name}: {summary.status()}")
+    return summaries
+
+
+# records of the model
+
+@dataclass
+class Record:
+    label: str
+    rows: list
+
+
+def read_record(folder, kind):
+    """Rows of one model record, or None when the record is not there yet."""
+    name, columns = RECORDS[kind]
+    path = folder / name
+    if not path.is_file():
+        say(f"record {path} is not there yet")
+        return None
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise DatasheetError(f"{path}: the first line must be a '#' comment naming its generator")
+    body = [line for line in lines[1:] if line.strip() and not line.startswith("#")]
+    table = list(csv.reader(body))
+    if not table or table[0] != columns:
+        raise DatasheetError(f"{path}: the header must be {','.join(columns)}")
+    rows = []
+    for index, fields in enumerate(table[1:], start=1):
+        if len(fields) != len(columns):
+            raise DatasheetError(f"{path}: data row {index} has {len(fields)} fields")
+        entry = {}
+        for column, text in zip(columns, fields):
+            entry[column] = text.strip() if column == "corner" else number(
+                text, f"{path}, data row {index}")
+        rows.append(entry)
+    if not rows:
+        raise DatasheetError(f"{path} holds no data row")
+    say(f"{len(rows)} rows from {path}")
+    return Record(label=str(path), rows=rows)
+
+
+# reStructuredText
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for cells in [header] + rows:
+        for index, cell in enumerate(cells):
+            lead = "   * - " if index == 0 else "     - "
+            lines.append(lead + (str(cell) if str(cell) else " "))
+    lines.append("")
+    return lines
+
+
+def plain(text):
+    """Text with the characters that reStructuredText would read as markup escaped."""
+    return re.sub(r"([\\*`|_])", r"\\\1", text)
+
+
+def part(name, lines):
+    """A part of the generated file that the datasheet includes by its markers."""
+    return [f".. part {name}", ""] + lines + [f".. end of part {name}", ""]
+
+
+def mv(value):
+    return f"{value:+.1f}"
+
+
+def runs_part(runs, records, recorded):
+    rows = []
+    for run in runs:
+        benches = sorted(folder.name for folder in run.spec.iterdir() if folder.is_dir())
+        rows.append([f"``{run.label}``", ", ".join(benches) or "none", str(len(run.values)),
+                     run_source(run)])
+    for kind, (name, _) in RECORDS.items():
+        record = recorded[kind]
+        if record is None:
+            rows.append([f"``{records / name}``", "model record", "not there yet", "model"])
+        else:
+            rows.append([f"``{record.label}``", "model record", f"{len(record.rows)} rows",
+                         "model"])
+    return list_table(["Run", "Benches", "Values", "Netlists"], rows, [34, 30, 12, 24])
+
+
+def corners_part(corners):
+    rows = [[name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}", corner.passives]
+            for name, corner in corners.items()]
+    return list_table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Passives"], rows,
+                      [12, 12, 12, 18, 16])
+
+
+def figures_part(summaries):
+    rows = []
+    for summary in summaries:
+        row = summary.row
+        rows.append([f"``{row.name}``", plain(row.about), summary.minimum(), summary.typical(),
+                     summary.maximum(), row.limit(), summary.status(), summary.conditions(),
+                     summary.runs(), summary.source()])
+    return list_table(["Row", "Figure", "Min", "Typical", "Max", "Limit", "Status", "Corners",
+                       "Run", "Source"], rows, [12, 22, 8, 8, 8, 8, 10, 8, 8, 8])
+
+
+def before_trim_part(corners, summaries, runs, records, mismatch):
+    """Level at the nominal code over the corners, and its spread under mismatch."""
+    lines = []
+    rows = []
+    for name in corners:
+        run, figures = log_figures(runs, "system", name)
+        _, trim = log_figures(runs, "trim", name)
+        level = codetable_level(runs, name, NOMINAL_CODE)
+        cells = [name]
+        if "depth_v" in figures:
+            depth = figures["depth_v"]
+            settle = figures.get("settle_us")
+            cells += [f"{depth:.3f}", mv(1e3 * (depth - TARGET_DEPTH)),
+                      f"{settle:.0f}" if settle is not None else "not printed"]
+        else:
+            cells += ["no system run", "", ""]
+        if level is not None:
+            cells += [f"{level:.3f}", mv(1e3 * (level - TARGET_DEPTH))]
+        elif trim:
+            cells += ["no regulated level in the trim run", ""]
+        else:
+            cells += ["no trim run", ""]
+        places = dict.fromkeys(label for label in (run.label if run else None,
+                                                   trim_run_label(runs, name)) if label)
+        cells.append(", ".join(f"``{label}``" for label in places) or "no run")
+        rows.append(cells)
+    lines += list_table(["Corner", "Settled depth, system (V)", "Error (mV)", "Settle (us)",
+                         "Regulated depth, code table (V)", "Error (mV)", "Run"], rows,
+                        [8, 14, 10, 10, 16, 10, 20])
+
+    rows = []
+    sigma = next((one for one in summaries if one.row.name == "sigma"), None)
+    if sigma is not None and sigma.values:
+        value = sigma.values[0]
+        rows.append(["first pump stop after BOOST, code 13, tt", f"{1e3 * value.value:.1f}",
+                     str(sigma.row.samples), f"mismatch in ``{value.run.label}``", source(value)])
+    else:
+        rows.append(["first pump stop after BOOST, code 13, tt", NO_FIGURE, "", "no run", ""])
+    if mismatch is None:
+        rows.append(["regulated mean, code 13, tt", "record is not there yet", "",
+                     f"``{records / RECORDS['mismatch'][0]}``", "model"])
+    else:
+        for column, label in (("first_stop_v", "first pump stop, code 13, tt"),
+                              ("regulated_mean_v", "regulated mean, code 13, tt")):
+            levels = np.array([entry[column] for entry in mismatch.rows])
+            spread = f"{1e3 * levels.std(ddof=1):.1f}" if len(levels) > 1 else "one sample"
+            rows.append([label, spread, str(len(levels)), f"``{mismatch.label}``", "model"])
+    lines += ["", ""] + list_table(["Level", "Sigma (mV)", "Samples", "Run", "Source"], rows,
+                                   [30, 12, 10, 28, 20])
+    return lines
+
+
+def after_trim_part(corners, runs, records, trimtemp, mismatch):
+    """Error of the trimmed level at 0, 27 and 70 C, transistors and model."""
+    rows = []
+    for name in corners:
+        run, figures = log_figures(runs, "trimtemp", name)
+        if run is None:
+            continue
+        cells = [name, "transistors"]
+        code = figures.get("trimmed_code")
+        cells.append(f"{code:.0f}" if code is not None else "not printed")
+        for temp in TRIM_TEMPS:
+            depth = figures.get(f"depth_{temp}c_v")
+            cells.append(mv(1e3 * (depth - TARGET_DEPTH)) if depth is not None else NO_FIGURE)
+        error = figures.get("error_mv")
+        cells.append(f"{error:.1f}" if error is not None else NO_FIGURE)
+        cells.append(f"trimtemp in ``{run.label}``")
+        rows.append(cells)
+    if not rows:
+        rows.append(["tt, ss, ff", "transistors", "", NO_FIGURE, "", "", "", "no trimtemp run"])
+    if trimtemp is None:
+        rows.append(["tt, ss, ff", "model", "", "record is not there yet", "", "", "",
+                     f"``{records / RECORDS['trimtemp'][0]}``"])
+    else:
+        for name in dict.fromkeys(entry["corner"] for entry in trimtemp.rows):
+            entries = [entry for entry in trimtemp.rows if entry["corner"] == name]
+            by_temp = {round(entry["temp_c"]): entry["error_mv"] for entry in entries}
+            cells = [name, "model", f"{entries[0]['code']:.0f}"]
+            cells += [mv(by_temp[temp]) if temp in by_temp else "not in the record"
+                      for temp in TRIM_TEMPS]
+            worst = max(abs(entry["error_mv"]) for entry in entries)
+            low = min(entry["temp_c"] for entry in entries)
+            high = max(entry["temp_c"] for entry in entries)
+            cells.append(f"{worst:.1f} over {low:g} to {high:g} C")
+            cells.append(f"``{trimtemp.label}``")
+            rows.append(cells)
+    lines = list_table(["Corner", "Source", "Code", "0 C (mV)", "27 C (mV)", "70 C (mV)",
+                        "Largest (mV)", "Run"], rows, [8, 12, 8, 10, 10, 10, 14, 24])
+
+    rows = []
+    if mismatch is None:
+        rows.append([f"record ``{records / RECORDS['mismatch'][0]}`` is not there yet", "", "",
+                     "", ""])
+    else:
+        codes = [entry["trimmed_code"] for entry in mismatch.rows]
+        for temp in TRIM_TEMPS:
+            errors = np.array([entry[f"error_{temp}c_mv"] for entry in mismatch.rows])
+            worst = errors[np.argmax(np.abs(errors))]
+            spread = f"{errors.std(ddof=1):.1f}" if len(errors) > 1 else "one sample"
+            rows.append([f"{temp} C", f"{errors.mean():+.1f}", spread, mv(worst),
+                         f"{sum(abs(errors) > TRIM_LIMIT_MV)} of {len(errors)}"])
+        say(f"mismatch record: trimmed codes {min(codes):.0f} to {max(codes):.0f}")
+    lines += ["", ""] + list_table(["Temperature", "Mean (mV)", "Sigma (mV)", "Largest (mV)",
+                                    f"Beyond {TRIM_LIMIT_MV:g} mV"], rows, [16, 14, 14, 14, 16])
+    return lines
+
+
+def records_part(records, ripple, limit_cycle):
+    rows = []
+    for kind, label, record in (("ripple", "ripple", ripple),
+                                ("limit_cycle", "limit cycle", limit_cycle)):
+        if record is None:
+            rows.append([label, f"record ``{records / RECORDS[kind][0]}`` is not there yet",
+                         "", "", "", "", "", ""])
+            continue
+        for entry in record.rows:
+            rows.append([label, entry["corner"], f"{entry['load_na']:g}",
+                         f"{entry['duration_ms']:g}", f"{entry['mean_depth_v']:.3f}",
+                         f"{entry['ripple_mv']:.1f}", f"{entry['period_us']:.0f}",
+                         f"``{record.label}``"])
+    return list_table(["Record", "Corner", "Added load (nA)", "Length (ms)", "Mean depth (V)",
+                       "Ripple (mV)", "Period (us)", "Run"], rows, [12, 8, 12, 10, 12, 10, 10, 26])
+
+
+def codetable_part(corners, runs):
+    tables = {name: codetable_levels(runs, name) for name in corners}
+    tables = {name: table for name, table in tables.items() if table is not None}
+    if not tables:
+        return ["No trim run is in these folders, so the code table is not shown.", ""]
+    columns = []
+    for name, (trips, levels) in tables.items():
+        columns.append((name, trips if levels is None else levels, levels is None))
+    half = 16
+    rows = []
+    for code in range(half):
+        cells = []
+        for shown in (code, code + half):
+            cells.append(str(shown))
+            cells += [f"{values[shown]:.3f}" + " (trip)" * trip_only
+                      for _, values, trip_only in columns]
+        rows.append(cells)
+    header = (["Code"] + [f"{name} (V)" for name, _, _ in columns]) * 2
+    return list_table(header, rows)
+
+
+# code tables of the trim bench
+
+def trim_run_label(runs, corner):
+    run, _ = bench_folder(runs, "trim", corner)
+    return run.label if run else None
+
+
+def codetable_file(runs, corner):
+    """codetable.csv of the trim bench's last search round at a corner."""
+    _, folder = bench_folder(runs, "trim", corner)
+    if folder is None:
+        return None
+    rounds = []
+    for path in folder.glob("codetable_*/codetable.csv"):
+        match = re.fullmatch(r"codetable_(\d+)", path.parent.name)
+        if match:
+            rounds.append((int(match.group(1)), path))
+    return max(rounds)[1] if rounds else None
+
+
+def read_codetable(path):
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != "code,vref_v,trip_depth_v":
+        raise DatasheetError(f"{path}: the first line must be code,vref_v,trip_depth_v")
+    trips = {}
+    for index, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != 3:
+            raise DatasheetError(f"{path}, line {index}: {len(fields)} fields, expected 3")
+        trips[int(number(fields[0], f"{path}, line {index}"))] = number(
+            fields[2], f"{path}, line {index}")
+    if sorted(trips) != list(range(32)):
+        raise DatasheetError(f"{path} does not hold codes 0 to 31 once each")
+    return np.array([trips[code] for code in range(32)])
+
+
+def codetable_levels(runs, corner):
+    """Trip depth of every code and, where the run printed its offset, the regulated level."""
+    path = codetable_file(runs, corner)
+    if path is None:
+        return None
+    trips = read_codetable(path)
+    _, figures = log_figures(runs, "trim", corner)
+    offset = figures.get("offset_mv")
+    return trips, None if offset is None else trips + 1e-3 * offset
+
+
+def codetable_level(runs, corner, code):
+    table = codetable_levels(runs, corner)
+    if table is None or table[1] is None:
+        return None
+    return float(table[1][code])
+
+
+# plots
+
+def read_wrdata(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"can't read {path}: {error}") from error
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise DatasheetError(f"{path}: {data.shape[1]} columns and {data.shape[0]} points, "
+                             f"expected {2 * columns} columns")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def figure(rows=1, height=3.0):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    plot, axes = pyplot.subplots(rows, 1, figsize=(6.4, height), dpi=100, squeeze=False)
+    return pyplot, plot, list(axes[:, 0])
+
+
+def save(pyplot, plot, path):
+    plot.tight_layout()
+    plot.savefig(path, dpi=100)
+    pyplot.close(plot)
+    size = path.stat().st_size
+    say(f"wrote {path} ({size // 1000} kB)")
+    if size > PLOT_LIMIT_BYTES:
+        say(f"warning: {path} is larger than {PLOT_LIMIT_BYTES // 1000} kB")
+
+
+def thin(time, *waves, points=4000):
+    """Every n-th point, so that a plot of a long run stays small."""
+    step = max(1, len(time) // points)
+    return [time[::step]] + [wave[::step] for wave in waves]
+
+
+def plot_startup(runs, path):
+    found = []
+    for corner in ("tt", "ss"):
+        run, folder = bench_folder(runs, "system", corner)
+        if folder is not None and (folder / "system.txt").is_file():
+            found.append((corner, run, folder / "system.txt"))
+    if not found:
+        say("no system run with system.txt at tt or ss: start-up plot not made")
+        return None
+    pyplot, plot, panels = figure(len(found), 2.6 * len(found))
+    for index, ((corner, run, data), axes) in enumerate(zip(found, panels)):
+        time, (well, vdd, vref, ref_ok, *_) = read_wrdata(data, 7)
+        time, well, vdd, vref, ref_ok = thin(time, well, vdd, vref, ref_ok)
+        axes.plot(1e6 * time, -well, label="depth -V(VWELL)", color="tab:blue")
+        axes.plot(1e6 * time, vref, label="VREF", color="tab:orange")
+        axes.plot(1e6 * time, ref_ok, label="REF_OK", color="tab:green", linewidth=0.8)
+        axes.plot(1e6 * time, vdd, label="VDD", color="0.6", linewidth=0.8, linestyle="--")
+        axes.axhspan(0.57, 0.63, color="tab:blue", alpha=0.1)
+        axes.set_ylabel("V")
+        axes.set_title(f"{corner}: system bench, {run.label}", fontsize=9)
+        axes.grid(alpha=0.3)
+        if index == 0:
+            axes.legend(fontsize=7, loc="center right")
+    axes.set_xlabel("time (us)")
+    save(pyplot, plot, path)
+    return [(corner, run.label, run_source(run)) for corner, run, _ in found]
+
+
+def plot_ripple(runs, path):
+    found = []
+    for corner in ("tt", "ss", "ff"):
+        run, folder = bench_folder(runs, "ripple", corner)
+        if folder is not None and (folder / "ripple.txt").is_file():
+            found.append((corner, run, folder / "ripple.txt"))
+    if not found:
+        say("no ripple run with ripple.txt: ripple plot not made")
+        return None
+    pyplot, plot, (axes,) = figure()
+    for corner, run, data in found:
+        time, (well, *_) = read_wrdata(data, 4)
+        time, well = thin(time, well)
+        axes.plot(1e6 * time, 1e3 * -well, label=corner, linewidth=0.9)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("depth -V(VWELL) (mV)")
+    axes.set_title("ripple bench, 50 nA added, code 13", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(pyplot, plot, path)
+    return [(corner, run.label, run_source(run)) for corner, run, _ in found]
+
+
+def plot_codetable(corners, runs, path):
+    tables = {name: codetable_levels(runs, name) for name in corners}
+    tables = {name: table for name, table in tables.items() if table is not None}
+    if not tables:
+        say("no trim run with codetable.csv: code table plot not made")
+        return None
+    pyplot, plot, (axes,) = figure()
+    codes = np.arange(32)
+    for name, (trips, levels) in tables.items():
+        if levels is not None:
+            axes.plot(codes, levels, marker=".", label=f"{name}, regulated")
+        else:
+            axes.plot(codes, trips, marker=".", linestyle=":", label=f"{name}, trip only")
+    axes.axhspan(0.45, 0.75, color="0.5", alpha=0.1)
+    axes.set_xlabel("TRIM[4:0]")
+    axes.set_ylabel("depth -V(VWELL) (V)")
+    axes.set_title("trim bench code table", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(pyplot, plot, path)
+    made = []
+    for name in tables:
+        run, _ = bench_folder(runs, "trim", name)
+        made.append((name, run.label, run_source(run)))
+    return made
+
+
+def plot_trimtemp(record, path):
+    if record is None:
+        say("no trimtemp_model.csv: trimmed error plot not made")
+        return None
+    pyplot, plot, (axes,) = figure()
+    for name in dict.fromkeys(entry["corner"] for entry in record.rows):
+        entries = sorted((entry for entry in record.rows if entry["corner"] == name),
+                         key=lambda entry: entry["temp_c"])
+        axes.plot([entry["temp_c"] for entry in entries], [entry["error_mv"] for entry in entries],
+                  marker=".", label=f"{name}, code {entries[0]['code']:.0f}")
+    for bound in (-TRIM_LIMIT_MV, TRIM_LIMIT_MV):
+        axes.axhline(bound, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("error from -0.60 V (mV)")
+    axes.set_title("trimmed at 27 C, model record", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(pyplot, plot, path)
+    corners = ", ".join(dict.fromkeys(entry["corner"] for entry in record.rows))
+    return [(corners, record.label, "model")]
+
+
+def figure_lines(name, made, caption):
+    if made is None:
+        return [f"The plot {name} was not made: {caption[1]}", ""]
+    places = "; ".join(f"{corner} from ``{label}``" for corner, label, _ in made)
+    sources = dict.fromkeys(words for _, _, words in made)
+    caption = (f"{caption[0]}, {' and '.join(sources)}", caption[1])
+    return [f".. figure:: {name}", "   :width: 90%", "", f"   {caption[0]} ({places}).", ""]
+
+
+# the generated file
+
+def generate(folders, root, doc, records):
+    root, doc, records = Path(root), Path(doc), Path(records)
+    corners, rows = load_rows(root)
+    runs = find_runs(folders, root)
+    summaries = summarize(rows, runs)
+    recorded = {kind: read_record(records, kind) for kind in RECORDS}
+
+    # plots
+    doc.mkdir(parents=True, exist_ok=True)
+    for name in PLOTS:
+        (doc / name).unlink(missing_ok=True)
+    main = list(corners)
+    startup = plot_startup(runs, doc / PLOTS[0])
+    ripple = plot_ripple(runs, doc / PLOTS[1])
+    codetable = plot_codetable(main, runs, doc / PLOTS[2])
+    trimtemp = plot_trimtemp(recorded["trimtemp"], doc / PLOTS[3])
+
+    # tables
+    labels = ", ".join(run.label for run in runs)
+    lines = [f".. generated by make datasheet (doc/datasheet.py) from {labels}; do not edit", ""]
+    lines += part("runs", runs_part(runs, records, recorded))
+    lines += part("corners", corners_part(corners))
+    lines += part("figures", figures_part(summaries))
+    lines += part("startup", figure_lines(PLOTS[0], startup, (
+        "Well depth, VREF, REF_OK and VDD from power-on at code 13", "no system run at tt or ss is in these folders.")))
+    lines += part("ripple", figure_lines(PLOTS[1], ripple, (
+        "Well depth in regulation at code 13 with 50 nA added", "no ripple run is in these folders.")))
+    lines += part("codetable", figure_lines(PLOTS[2], codetable, (
+        "Regulated depth of every code (trip depth plus the run's offset)", "no trim run is in these folders.")) + codetable_part(main, runs))
+    lines += part("before", before_trim_part(main, summaries, runs, records,
+                                              recorded["mismatch"]))
+    lines += part("after", after_trim_part(("tt", "ss", "ff"), runs, records, recorded["trimtemp"],
+                                           recorded["mismatch"])
+                  + figure_lines(PLOTS[3], trimtemp, (
+                      "Error of the mean well level from -0.60 V with the code trimmed at 27 C",
+                      f"the record {records / RECORDS['trimtemp'][0]} is not there yet.")))
+    lines += part("records", records_part(records, recorded["ripple"], recorded["limit_cycle"]))
+    out = doc / "datasheet_tables.rst"
+    out.write_text("\n".join(lines).rstrip() + "\n")
+    say(f"wrote {out}")
+    return summaries
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="*", default=["build/signoff"],
+                        help="run folders that hold spec/values.csv, or folders of such runs")
+    parser.add_argument("--root", default=".", help="project root with signoff/")
+    parser.add_argument("--doc", default="doc", help="folder for the tables and plots")
+    parser.add_argument("--records", default="doc/records", help="folder of the model's records")
+    args = parser.parse_args(argv)
+    try:
+        generate(args.folders, args.root, args.doc, args.records)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+* wwb_ref

@@ -1,6 +1,6 @@
 # wetwell-bias
 
-wetwell-bias is SKY130 hard IP that holds the isolated p-well under the NMOS of an 8T SRAM array at a trimmed -0.60 V, from one 1.62 to 1.98 V supply and a 1 MHz clock, on at most 1.0 uA. A cross-coupled negative charge pump in deep n-well pulls charge out of the well. A nanoamp comparator watches a diode-stack divider between a trimmed MOS reference and the well, and lets clock edges through to the pump only while the well is shallower than the target. Depth means -V(VWELL), so the nominal well has a depth of 0.60 V.
+wetwell-bias is SKY130 hard IP that holds the isolated p-well under the NMOS of an 8T SRAM array at a trimmed -0.60 V, from one 1.62 to 1.98 V supply and a 1 MHz clock, on at most 1.0 uA. A cross-coupled negative charge pump in deep n-well pulls charge out of the well. A nanoamp comparator watches a diode-stack divider between a trimmed MOS reference and the well, and lets clock edges through to the pump only while the well is shallower than the target. Depth means -V(VWELL), so the nominal well has a depth of 0.60 V. If you use the IP, read the [datasheet](doc/datasheet.rst) first.
 
 ```
  TRIM[4:0] --> wwb_ref --VREF--> wwb_sense --VTAP--> wwb_comp --PUMP_REQ--> wwb_clkgate --STEP,BOOST--> wwb_nonov --PH1,PH2--> wwb_pump --> VWELL
@@ -78,6 +78,7 @@ make test    # what CI runs: the pytest suite, signoff run of signoff/pump.toml 
 make layout  # draws the pump core into build/layout/wwb_pump.gds
 make ramps   # power-on at the 5 us and 1 ms ends of the VDD ramp range, tt and ss, outside CI
 make crossings  # the block benches and the system bench at the crossings of the ranges, outside CI
+make datasheet  # the datasheet's tables and plots from build/signoff and doc/records (RUNS="DIR ..." for other run folders)
 ```
 
 `make sim` prints the system bench's `depth_v`, `settle_us` and `read_errors` and the supply bench's `idd_ua`.
@@ -120,4 +121,4 @@ The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-l
 | wwb/ | measurements, the device scan and the include generators |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configurations (`wetwell.toml` for the generator, `pump.toml` for the drawn pump core), the copied lock and the pending list |
-| doc/ | design failures, the design review, the mismatch budget (mismatch.rst), the step-limit study (numerics.rst) and the layout picture |
+| doc/ | the datasheet (datasheet.rst, with its generator datasheet.py, generated tables and plots), design failures, the design review, the mismatch budget (mismatch.rst), the step-limit study (numerics.rst) and the layout picture |
