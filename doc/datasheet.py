@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 CONFIGS = ("signoff/wetwell.toml", "signoff/pump.toml")
+CONFIG_NAMES = tuple(Path(path).stem for path in CONFIGS)
 HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 TARGET_DEPTH = 0.60
@@ -20,6 +21,9 @@ TRIM_TEMPS = (0, 27, 70)
 TRIM_LIMIT_MV = 25.0
 PLOT_LIMIT_BYTES = 80_000
 NO_FIGURE = "no figure in this run"
+
+# A deck leaves run.log and its post script post.log, and a command bench leaves command.log.
+LOGS = ("run.log", "post.log", "command.log")
 
 RECORDS = {
     "trimtemp": ("trimtemp_model.csv", ["corner", "code", "temp_c", "depth_v", "error_mv"]),
@@ -65,6 +69,10 @@ class Row:
     samples: int = 0
     statistic: str = "worst"
     stretch: bool = False
+    drawn: list = field(default_factory=list)
+    kind: str = "models"
+    pending: str = ""
+    setting: str = ""
 
     @property
     def bench(self):
@@ -93,10 +101,11 @@ class Value:
     unit: str
     netlist: str
     run: "Run"
+    place: str = ""
 
     @property
     def corner(self):
-        return self.where.replace(",", " ").split()[0]
+        return self.place or self.where.replace(",", " ").split()[0]
 
 
 @dataclass
@@ -106,6 +115,7 @@ class Run:
     values: list = field(default_factory=list)
     extracted: list = field(default_factory=list)
     schematic: list = field(default_factory=list)
+    netlists: bool = False
 
     @property
     def spec(self):
@@ -122,13 +132,20 @@ def load_toml(path):
         raise DatasheetError(f"can't read {path}: {error}") from error
 
 
+def drawn_cells(data):
+    """Cells that a configuration simulates from their extracted layout."""
+    library = data.get("library", {})
+    if data.get("kind") == "analog" and "layout" in library:
+        return list(library.get("cells", []))
+    return [entry["name"] for entry in data.get("cell", []) if "layout" in entry]
+
+
 def read_config(root, path):
     """Corners and rows of one configuration, with those of the files it includes."""
     data = load_toml(root / path)
     corners, rows = [], []
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        more_corners, more_rows = read_config(root, name)
+    for name in includes(data):
+        more_corners, more_rows, _ = read_config(root, name)
         corners += more_corners
         rows += more_rows
     for entry in data.get("corner", []):
@@ -137,14 +154,55 @@ def read_config(root, path):
                               float(entry["temp"]), passives))
     for entry in data.get("spec", []):
         rows.append(entry)
-    return corners, rows
+    return corners, rows, data
+
+
+def bench_settings(root, path):
+    """What each bench of a configuration runs, from its deck's title line or its comment."""
+    settings = {}
+    data = load_toml(root / path)
+    for entry in data.get("bench", []):
+        if "deck" in entry and (root / entry["deck"]).is_file():
+            title = (root / entry["deck"]).read_text().splitlines()[0].lstrip("* ")
+            settings[entry["name"]] = title.split(": ", 1)[-1]
+    lines = (root / path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        match = re.fullmatch(r'name = "(\w+)"', line.strip())
+        if (match and index >= 2 and lines[index - 1].strip() == "[[bench]]"
+                and lines[index - 2].startswith("# ") and match.group(1) not in settings):
+            settings[match.group(1)] = lines[index - 2][2:].strip()
+    return settings
+
+
+def includes(data):
+    included = data.get("include", [])
+    return [included] if isinstance(included, str) else included
+
+
+def read_pending(path):
+    """Reasons of the open items, by key, from the pending list."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            found[key] = reason.strip()
+    return found
 
 
 def load_rows(root, configs=CONFIGS):
     """Every row of the configurations, each with the corners it holds at."""
     corners, rows = {}, []
+    pending = read_pending(root / "signoff" / "pending")
     for path in configs:
-        found_corners, entries = read_config(root, path)
+        found_corners, entries, data = read_config(root, path)
+        kind = data.get("kind") or next(
+            (one.get("kind") for one in [load_toml(root / name) for name in includes(data)]
+             if one.get("kind")), "models")
+        drawn = drawn_cells(data)
+        settings = bench_settings(root, path)
+        config = Path(path).stem
         if not found_corners:
             raise DatasheetError(f"{path} names no corner")
         for corner in found_corners:
@@ -156,7 +214,9 @@ def load_rows(root, configs=CONFIGS):
                             corners=entry.get("corners", names), low=entry.get("min"),
                             high=entry.get("max"), samples=entry.get("samples", 0),
                             statistic=entry.get("statistic", "worst"),
-                            stretch=entry.get("stretch", False)))
+                            stretch=entry.get("stretch", False), drawn=drawn, kind=kind,
+                            pending=pending.get(f"{config}:spec:{entry['name']}", ""),
+                            setting=settings.get(entry["figure"].split(".")[0], "")))
     say(f"{len(rows)} rows and {len(corners)} corners from {', '.join(configs)}")
     return corners, rows
 
@@ -194,6 +254,13 @@ def read_values(path, run):
     return values
 
 
+def relative(path, root):
+    try:
+        return str(path.resolve().relative_to(Path(root).resolve()))
+    except ValueError:
+        return str(path)
+
+
 def find_runs(folders, root):
     """Every run below the given folders that left spec/values.csv."""
     runs = []
@@ -201,31 +268,41 @@ def find_runs(folders, root):
         folder = Path(folder)
         if not folder.is_dir():
             raise DatasheetError(f"run folder {folder} is missing")
-        found = sorted(set(folder.glob("spec/values.csv")) | set(folder.glob("*/spec/values.csv")))
+        found = sorted(folder.glob("spec/values.csv")) or sorted(folder.glob("*/spec/values.csv"))
         if not found:
             raise DatasheetError(f"no spec/values.csv under {folder}: run signoff first")
+
+        # Keep only the whole runs where a folder holds them, because signoff sim leaves
+        # its single-bench runs beside them (build/signoff/wetwell.sim.system) and those
+        # would otherwise replace the whole run's values.
+        whole = [path for path in found if path.parent.parent.name in CONFIG_NAMES]
+        if whole and len(whole) < len(found):
+            others = [relative(path.parent.parent, root) for path in found if path not in whole]
+            say(f"left out of {folder}, beside its whole runs: {', '.join(others)}")
+            found = whole
         for path in found:
             base = path.parent.parent
-            try:
-                label = str(base.resolve().relative_to(root.resolve()))
-            except ValueError:
-                label = str(base)
-            run = Run(folder=base, label=label)
+            run = Run(folder=base, label=relative(base, root))
             run.values = read_values(path, run)
             netlists = sorted((base / "netlists").glob("*.spice"))
+            run.netlists = bool(netlists)
             run.schematic = [one.name.split(".")[0] for one in netlists
                              if one.name.endswith(".schematic.spice")]
             run.extracted = [one.name.split(".")[0] for one in netlists
                              if not one.name.endswith(".schematic.spice")]
-            say(f"{len(run.values)} values from {path}")
+            say(f"{len(run.values)} value{'s' * (len(run.values) != 1)} from {path}")
             runs.append(run)
     return runs
 
 
-def read_figures(path):
-    """Every 'name = number' line of a run log."""
+def read_figures(folder):
+    """Every 'name = number' line of a bench run's logs."""
     found = {}
-    for line in path.read_text(errors="replace").splitlines():
+    lines = []
+    for name in LOGS:
+        if (folder / name).is_file():
+            lines += (folder / name).read_text(errors="replace").splitlines()
+    for line in lines:
         match = FIGURE_LINE.match(line.strip())
         if not match:
             continue
@@ -242,7 +319,7 @@ def bench_folder(runs, bench, corner):
     """Folder of a bench's run at a corner, from the last run folder that holds one."""
     for run in reversed(runs):
         folder = run.spec / bench / corner
-        if (folder / "run.log").is_file():
+        if any((folder / name).is_file() for name in LOGS):
             return run, folder
     return None, None
 
@@ -251,7 +328,25 @@ def log_figures(runs, bench, corner):
     run, folder = bench_folder(runs, bench, corner)
     if folder is None:
         return None, {}
-    return run, read_figures(folder / "run.log")
+    return run, read_figures(folder)
+
+
+def attach_sources(runs, rows):
+    """Give a run folder that keeps no netlists the cells its configuration extracts."""
+    by_name = {row.name: row for row in rows}
+    for run in runs:
+        if run.netlists:
+            continue
+        row = next((by_name[one.row] for one in run.values if one.row in by_name), None)
+        if row is not None:
+            run.extracted = list(row.drawn)
+            run.schematic = [] if row.kind == "analog" else ["other cells"]
+
+
+def bench_source(run, folder):
+    """Netlists of one bench run, or of its run folder when the bench kept no cells.spice."""
+    words = cells_source(folder / "cells.spice") if (folder / "cells.spice").is_file() else None
+    return words or run_source(run)
 
 
 def run_source(run):
@@ -263,12 +358,40 @@ def run_source(run):
     return f"schematic, {', '.join(run.extracted)} extracted"
 
 
-def source(value):
-    """Netlist a value came from, in the words of the datasheet."""
-    words = {"schematic": "schematic", "layout": "extracted layout",
-             "configured": "configured netlists"}.get(value.netlist, value.netlist)
-    if value.netlist != "layout" and value.run.extracted and value.run.schematic:
-        words += f", {', '.join(value.run.extracted)} extracted"
+def cells_source(path):
+    """Netlists of one bench run, from the labels of the cells.spice that signoff wrote."""
+    extracted, schematic = [], []
+    for line in path.read_text(errors="replace").splitlines()[1:]:
+        match = re.fullmatch(r"\* (\w+)(, extracted.*)?", line.strip())
+        if match:
+            (extracted if match.group(2) else schematic).append(match.group(1))
+    if not extracted and not schematic:
+        return None
+    if not schematic:
+        return "extracted layout"
+    if not extracted:
+        return "schematic"
+    return f"schematic, {', '.join(extracted)} extracted"
+
+
+def source(value, row):
+    """Netlist a value came from, in the words of the datasheet.
+
+    The bench run's own cells.spice names the cells it simulated from their layout. A run
+    folder that keeps its netlists tells it for the whole run, and otherwise the row's
+    configuration does, because that is what signoff simulates.
+    """
+    cells = value.run.spec / row.bench / value.corner / "cells.spice"
+    words = cells_source(cells) if cells.is_file() else None
+    if words is not None:
+        return words
+    extracted = value.run.extracted if value.run.netlists else row.drawn
+    drawn_only = (not value.run.schematic) if value.run.netlists else row.kind == "analog"
+    if value.netlist in ("layout", "extracted") or (extracted and drawn_only):
+        return "extracted layout"
+    words = {"schematic": "schematic"}.get(value.netlist, value.netlist)
+    if extracted:
+        words += f", {', '.join(extracted)} extracted"
     return words
 
 
@@ -344,13 +467,16 @@ class Summary:
             text += f"; no figure at {', '.join(missing)}"
         if self.row.stretch:
             text += " (stretch)"
+        if self.row.pending:
+            text += ", listed in signoff/pending"
         return text
 
     def conditions(self):
-        text = ", ".join(self.row.corners)
+        text = f"{self.row.setting}, at " if self.row.setting else "at "
+        text += ", ".join(self.row.corners)
         if self.row.samples:
-            text += f"; {self.row.statistic} of {self.row.samples} mismatch samples"
-        return text
+            text += f", {self.row.statistic} of {self.row.samples} mismatch samples"
+        return plain(text)
 
     def runs(self):
         labels = dict.fromkeys(one.run.label for one in self.values)
@@ -361,12 +487,16 @@ class Summary:
     def source(self):
         if not self.values:
             return "no run"
-        return "; ".join(dict.fromkeys(source(one) for one in self.values))
+        return "; ".join(dict.fromkeys(source(one, self.row) for one in self.values))
 
 
-def summarize(rows, runs):
+def summarize(rows, runs, corners=()):
     table = merge(runs)
     known = {row.name for row in rows}
+    for values in table.values():
+        for value in values:
+            words = value.where.replace(",", " ").split()
+            value.place = next((word for word in words if word in corners), "")
     for name in table:
         if name not in known:
             say(f"values of {name} belong to no row of the configurations and are left out")
@@ -411,6 +541,11 @@ def read_record(folder, kind):
         raise DatasheetError(f"{path} holds no data row")
     say(f"{len(rows)} rows from {path}")
     return Record(label=str(path), rows=rows)
+
+
+def signed_error(entry):
+    """Depth less 0.60 V in millivolts, because the record's error_mv may be a magnitude."""
+    return 1e3 * (entry["depth_v"] - TARGET_DEPTH)
 
 
 # reStructuredText
@@ -498,22 +633,27 @@ def before_trim_part(corners, summaries, runs, records, mismatch):
             cells += ["no regulated level in the trim run", ""]
         else:
             cells += ["no trim run", ""]
-        places = dict.fromkeys(label for label in (run.label if run else None,
-                                                   trim_run_label(runs, name)) if label)
-        cells.append(", ".join(f"``{label}``" for label in places) or "no run")
+        places, sources = {}, {}
+        for bench in ("system", "trim"):
+            found, folder = bench_folder(runs, bench, name)
+            if found is not None:
+                places[f"{bench} in ``{found.label}``"] = None
+                sources[bench_source(found, folder)] = None
+        cells.append(", ".join(places) or "no run")
+        cells.append("; ".join(sources))
         rows.append(cells)
     lines += list_table(["Corner", "Settled depth, system (V)", "Error (mV)", "Settle (us)",
-                         "Regulated depth, code table (V)", "Error (mV)", "Run"], rows,
-                        [8, 14, 10, 10, 16, 10, 20])
+                         "Regulated depth, code table (V)", "Error (mV)", "Run", "Source"],
+                        rows, [8, 12, 9, 9, 14, 9, 21, 18])
 
     rows = []
     sigma = next((one for one in summaries if one.row.name == "sigma"), None)
     if sigma is not None and sigma.values:
         value = sigma.values[0]
-        rows.append(["first pump stop after BOOST, code 13, tt", f"{1e3 * value.value:.1f}",
-                     str(sigma.row.samples), f"mismatch in ``{value.run.label}``", source(value)])
+        rows.append(["first pump stop without BOOST, code 13, tt", f"{1e3 * value.value:.1f}",
+                     str(sigma.row.samples), f"mismatch in ``{value.run.label}``", source(value, sigma.row)])
     else:
-        rows.append(["first pump stop after BOOST, code 13, tt", NO_FIGURE, "", "no run", ""])
+        rows.append(["first pump stop without BOOST, code 13, tt", NO_FIGURE, "", "no run", ""])
     if mismatch is None:
         rows.append(["regulated mean, code 13, tt", "record is not there yet", "",
                      f"``{records / RECORDS['mismatch'][0]}``", "model"])
@@ -553,7 +693,7 @@ def after_trim_part(corners, runs, records, trimtemp, mismatch):
     else:
         for name in dict.fromkeys(entry["corner"] for entry in trimtemp.rows):
             entries = [entry for entry in trimtemp.rows if entry["corner"] == name]
-            by_temp = {round(entry["temp_c"]): entry["error_mv"] for entry in entries}
+            by_temp = {round(entry["temp_c"]): signed_error(entry) for entry in entries}
             cells = [name, "model", f"{entries[0]['code']:.0f}"]
             cells += [mv(by_temp[temp]) if temp in by_temp else "not in the record"
                       for temp in TRIM_TEMPS]
@@ -623,11 +763,6 @@ def codetable_part(corners, runs):
 
 
 # code tables of the trim bench
-
-def trim_run_label(runs, corner):
-    run, _ = bench_folder(runs, "trim", corner)
-    return run.label if run else None
-
 
 def codetable_file(runs, corner):
     """codetable.csv of the trim bench's last search round at a corner."""
@@ -738,7 +873,7 @@ def plot_startup(runs, path):
             axes.legend(fontsize=7, loc="center right")
     axes.set_xlabel("time (us)")
     save(pyplot, plot, path)
-    return [(corner, run.label, run_source(run)) for corner, run, _ in found]
+    return [(corner, run.label, bench_source(run, data.parent)) for corner, run, data in found]
 
 
 def plot_ripple(runs, path):
@@ -761,7 +896,7 @@ def plot_ripple(runs, path):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     save(pyplot, plot, path)
-    return [(corner, run.label, run_source(run)) for corner, run, _ in found]
+    return [(corner, run.label, bench_source(run, data.parent)) for corner, run, data in found]
 
 
 def plot_codetable(corners, runs, path):
@@ -786,8 +921,8 @@ def plot_codetable(corners, runs, path):
     save(pyplot, plot, path)
     made = []
     for name in tables:
-        run, _ = bench_folder(runs, "trim", name)
-        made.append((name, run.label, run_source(run)))
+        run, folder = bench_folder(runs, "trim", name)
+        made.append((name, run.label, bench_source(run, folder)))
     return made
 
 
@@ -799,7 +934,7 @@ def plot_trimtemp(record, path):
     for name in dict.fromkeys(entry["corner"] for entry in record.rows):
         entries = sorted((entry for entry in record.rows if entry["corner"] == name),
                          key=lambda entry: entry["temp_c"])
-        axes.plot([entry["temp_c"] for entry in entries], [entry["error_mv"] for entry in entries],
+        axes.plot([entry["temp_c"] for entry in entries], [signed_error(entry) for entry in entries],
                   marker=".", label=f"{name}, code {entries[0]['code']:.0f}")
     for bound in (-TRIM_LIMIT_MV, TRIM_LIMIT_MV):
         axes.axhline(bound, color="tab:red", linewidth=0.8, linestyle="--")
@@ -816,10 +951,10 @@ def plot_trimtemp(record, path):
 def figure_lines(name, made, caption):
     if made is None:
         return [f"The plot {name} was not made: {caption[1]}", ""]
-    places = "; ".join(f"{corner} from ``{label}``" for corner, label, _ in made)
-    sources = dict.fromkeys(words for _, _, words in made)
-    caption = (f"{caption[0]}, {' and '.join(sources)}", caption[1])
-    return [f".. figure:: {name}", "   :width: 90%", "", f"   {caption[0]} ({places}).", ""]
+    places = ", ".join(f"{corner} from ``{label}``" for corner, label, _ in made)
+    sources = " and ".join(dict.fromkeys(words for _, _, words in made))
+    return [f".. figure:: {name}", "   :width: 90%", "",
+            f"   {caption[0]} ({places}). Source: {sources}.", ""]
 
 
 # the generated file
@@ -828,7 +963,8 @@ def generate(folders, root, doc, records):
     root, doc, records = Path(root), Path(doc), Path(records)
     corners, rows = load_rows(root)
     runs = find_runs(folders, root)
-    summaries = summarize(rows, runs)
+    attach_sources(runs, rows)
+    summaries = summarize(rows, runs, corners)
     recorded = {kind: read_record(records, kind) for kind in RECORDS}
 
     # plots
@@ -842,8 +978,8 @@ def generate(folders, root, doc, records):
     trimtemp = plot_trimtemp(recorded["trimtemp"], doc / PLOTS[3])
 
     # tables
-    labels = ", ".join(run.label for run in runs)
-    lines = [f".. generated by make datasheet (doc/datasheet.py) from {labels}; do not edit", ""]
+    labels = " ".join(relative(Path(folder), root) for folder in folders)
+    lines = [f'.. generated by make datasheet RUNS="{labels}" (doc/datasheet.py); do not edit', ""]
     lines += part("runs", runs_part(runs, records, recorded))
     lines += part("corners", corners_part(corners))
     lines += part("figures", figures_part(summaries))

@@ -37,7 +37,7 @@ def test_least_and_greatest_over_the_corners(made):
 
 def test_a_missed_row_is_not_met(made):
     rows, _, text = made
-    assert rows["settle"].status() == "not met at ss"
+    assert rows["settle"].status() == "not met at ss, listed in signoff/pending"
     assert rows["ripple"].status() == "met"
     assert rows["main_tt"].status() == "met"
     assert "not met at ss" in text
@@ -88,8 +88,9 @@ def test_errors_before_and_after_trim(made):
     after = text[text.index(".. part after"):text.index(".. end of part after")]
     assert "-10.0" in after and "+4.0" in after and "+12.0" in after
     assert "+30.0" in after and "1 of 3" in after
-    # the model's ss corner: -0.2 mV/K from 27 C, largest at 70 C
+    # the model's ss corner: -0.2 mV/K from 27 C, largest at 70 C, its sign from depth_v
     assert "8.6 over 0 to 70 C" in after
+    assert "-8.6" in after and "+5.4" in after
 
 
 def test_missing_record_is_stated(made):
@@ -141,3 +142,40 @@ def test_command_line_fails_with_a_message(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "is not a number" in result.stderr
+
+
+def test_figures_of_the_post_log_are_read():
+    print("reading the system and ripple figures that post.log holds")
+    runs = datasheet.find_runs([CASES / "run_a"], ROOT)
+    run, figures = datasheet.log_figures(runs, "system", "tt")
+    assert figures["depth_v"] == pytest.approx(0.573)
+    assert figures["read_errors"] == 0
+    _, figures = datasheet.log_figures(runs, "trim", "tt")
+    assert figures["offset_mv"] == pytest.approx(-12)
+
+
+def test_source_of_a_run_without_netlists(tmp_path):
+    print("a signoff run folder that keeps no netlists takes its sources from the configuration")
+    summaries = datasheet.generate([CASES / "run_c"], ROOT, tmp_path, CASES / "records")
+    rows = {one.row.name: one for one in summaries}
+    assert rows["floor"].source() == "schematic, wwb_pump_core extracted"
+    assert rows["leakage_cut"].source() == "schematic, wwb_pump_core extracted"
+    assert rows["leakage_cut"].status().startswith("not met at ff")
+
+
+def test_conditions_name_the_bench_and_corners(made):
+    rows, _, _ = made
+    assert rows["ripple"].conditions().startswith("generator in regulation at the nominal code")
+    assert rows["ripple"].conditions().endswith("at tt, ss, ff")
+    assert rows["trim_temp"].conditions().startswith("code trimmed at 27 C")
+    assert "sigma of 30 mismatch samples" in rows["sigma"].conditions()
+
+
+def test_whole_runs_of_a_signoff_folder(tmp_path):
+    print("build/signoff layout: wetwell and pump, with a single-bench run beside them")
+    summaries = datasheet.generate([CASES / "signoff_tree"], ROOT, tmp_path, CASES / "records")
+    rows = {one.row.name: one for one in summaries}
+    assert rows["floor"].maximum() == "0.6 V (tt)"
+    assert rows["floor"].minimum() == "0.13 V (ss)"
+    assert rows["pump_oxide"].source() == "extracted layout"
+    assert "wetwell.sim.system" not in rows["floor"].runs()
