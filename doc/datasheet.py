@@ -383,10 +383,12 @@ def source(value, row):
     folder that keeps its netlists tells it for the whole run, and otherwise the row's
     configuration does, because that is what signoff simulates.
     """
-    cells = value.run.spec / row.bench / value.corner / "cells.spice"
-    words = cells_source(cells) if cells.is_file() else None
-    if words is not None:
-        return words
+    bench = value.run.spec / row.bench
+    for cells in [bench / value.corner / "cells.spice"] + sorted(
+            bench.glob(f"{value.corner}_sample_*/cells.spice")):
+        words = cells_source(cells) if cells.is_file() else None
+        if words is not None:
+            return words
     extracted = value.run.extracted if value.run.netlists else row.drawn
     drawn_only = (not value.run.schematic) if value.run.netlists else row.kind == "analog"
     if value.netlist in ("layout", "extracted") or (extracted and drawn_only):
@@ -502,7 +504,17 @@ def summarize(rows, runs, corners=()):
     for name in table:
         if name not in known:
             say(f"values of {name} belong to no row of the configurations and are left out")
-    summaries = [Summary(row, table.get(row.name, [])) for row in rows]
+    summaries = []
+    for row in rows:
+
+        # A single-bench run judges every row of its bench at the corner asked for, so
+        # main_tt gets a value at ss too. Such a value is outside the row and is left out.
+        values = [one for one in table.get(row.name, []) if one.corner in row.corners]
+        outside = sorted({one.corner for one in table.get(row.name, [])} - set(row.corners))
+        if outside:
+            say(f"row {row.name} holds at {', '.join(row.corners)}: values at "
+                f"{', '.join(outside)} are left out")
+        summaries.append(Summary(row, values))
     for summary in summaries:
         say(f"row {summary.row.name}: {summary.status()}")
     return summaries
@@ -670,14 +682,27 @@ def before_trim_part(corners, summaries, runs, records, mismatch):
     return lines
 
 
+def swept_error(by_temp, temp):
+    """Model error at a temperature, or at the swept temperatures either side of it."""
+    if temp in by_temp:
+        return mv(by_temp[temp])
+    below = [one for one in by_temp if one < temp]
+    above = [one for one in by_temp if one > temp]
+    if not below or not above:
+        return "not in the record"
+    low, high = max(below), min(above)
+    return f"not swept ({mv(by_temp[low])} at {low} C, {mv(by_temp[high])} at {high} C)"
+
+
 def after_trim_part(corners, runs, records, trimtemp, mismatch):
     """Error of the trimmed level at 0, 27 and 70 C, transistors and model."""
     rows = []
     for name in corners:
-        run, figures = log_figures(runs, "trimtemp", name)
+        run, folder = bench_folder(runs, "trimtemp", name)
         if run is None:
             continue
-        cells = [name, "transistors"]
+        figures = read_figures(folder)
+        cells = [name]
         code = figures.get("trimmed_code")
         cells.append(f"{code:.0f}" if code is not None else "not printed")
         for temp in TRIM_TEMPS:
@@ -685,44 +710,45 @@ def after_trim_part(corners, runs, records, trimtemp, mismatch):
             cells.append(mv(1e3 * (depth - TARGET_DEPTH)) if depth is not None else NO_FIGURE)
         error = figures.get("error_mv")
         cells.append(f"{error:.1f}" if error is not None else NO_FIGURE)
-        cells.append(f"trimtemp in ``{run.label}``")
+        cells += [f"trimtemp in ``{run.label}``", bench_source(run, folder)]
         rows.append(cells)
     if not rows:
-        rows.append(["tt, ss, ff", "transistors", "", NO_FIGURE, "", "", "", "no trimtemp run"])
+        rows.append(["tt, ss, ff", "", NO_FIGURE, "", "", "", "no trimtemp run", ""])
     if trimtemp is None:
-        rows.append(["tt, ss, ff", "model", "", "record is not there yet", "", "", "",
-                     f"``{records / RECORDS['trimtemp'][0]}``"])
+        rows.append(["tt, ss, ff", "", "record is not there yet", "", "", "",
+                     f"``{records / RECORDS['trimtemp'][0]}``", "model"])
     else:
         for name in dict.fromkeys(entry["corner"] for entry in trimtemp.rows):
             entries = [entry for entry in trimtemp.rows if entry["corner"] == name]
             by_temp = {round(entry["temp_c"]): signed_error(entry) for entry in entries}
-            cells = [name, "model", f"{entries[0]['code']:.0f}"]
-            cells += [mv(by_temp[temp]) if temp in by_temp else "not in the record"
-                      for temp in TRIM_TEMPS]
+            cells = [name, f"{entries[0]['code']:.0f}"]
+            cells += [swept_error(by_temp, temp) for temp in TRIM_TEMPS]
             worst = max(abs(entry["error_mv"]) for entry in entries)
             low = min(entry["temp_c"] for entry in entries)
             high = max(entry["temp_c"] for entry in entries)
             cells.append(f"{worst:.1f} over {low:g} to {high:g} C")
-            cells.append(f"``{trimtemp.label}``")
+            cells += [f"``{trimtemp.label}``", "model"]
             rows.append(cells)
-    lines = list_table(["Corner", "Source", "Code", "0 C (mV)", "27 C (mV)", "70 C (mV)",
-                        "Largest (mV)", "Run"], rows, [8, 12, 8, 10, 10, 10, 14, 24])
+    lines = list_table(["Corner", "Code", "0 C (mV)", "27 C (mV)", "70 C (mV)", "Largest (mV)",
+                        "Run", "Source"], rows, [8, 7, 10, 12, 10, 12, 23, 18])
 
     rows = []
     if mismatch is None:
-        rows.append([f"record ``{records / RECORDS['mismatch'][0]}`` is not there yet", "", "",
-                     "", ""])
-    else:
-        codes = [entry["trimmed_code"] for entry in mismatch.rows]
-        for temp in TRIM_TEMPS:
-            errors = np.array([entry[f"error_{temp}c_mv"] for entry in mismatch.rows])
-            worst = errors[np.argmax(np.abs(errors))]
-            spread = f"{errors.std(ddof=1):.1f}" if len(errors) > 1 else "one sample"
-            rows.append([f"{temp} C", f"{errors.mean():+.1f}", spread, mv(worst),
-                         f"{sum(abs(errors) > TRIM_LIMIT_MV)} of {len(errors)}"])
-        say(f"mismatch record: trimmed codes {min(codes):.0f} to {max(codes):.0f}")
-    lines += ["", ""] + list_table(["Temperature", "Mean (mV)", "Sigma (mV)", "Largest (mV)",
-                                    f"Beyond {TRIM_LIMIT_MV:g} mV"], rows, [16, 14, 14, 14, 16])
+        lines += ["", f"The model's record ``{records / RECORDS['mismatch'][0]}`` of the "
+                  "mismatch samples is not there yet, so no error after trim is shown for "
+                  "them.", ""]
+        return lines
+    codes = [entry["trimmed_code"] for entry in mismatch.rows]
+    lines += ["", f"Model record ``{mismatch.label}``: {len(codes)} mismatch samples at tt, "
+              f"each trimmed at 27 C, to codes {min(codes):.0f} to {max(codes):.0f}.", ""]
+    for temp in TRIM_TEMPS:
+        errors = np.array([entry[f"error_{temp}c_mv"] for entry in mismatch.rows])
+        worst = errors[np.argmax(np.abs(errors))]
+        spread = f"{errors.std(ddof=1):.1f}" if len(errors) > 1 else "one sample"
+        rows.append([f"{temp} C", f"{errors.mean():+.1f}", spread, mv(worst),
+                     f"{sum(abs(errors) > TRIM_LIMIT_MV)} of {len(errors)}"])
+    lines += list_table(["Temperature", "Mean (mV)", "Sigma (mV)", "Largest (mV)",
+                         f"Beyond {TRIM_LIMIT_MV:g} mV"], rows, [16, 14, 14, 14, 16])
     return lines
 
 
@@ -1019,7 +1045,7 @@ def generate(folders, root, doc, records):
             "Well depth in regulation at code 13 with 50 nA added",
             "no ripple run is in these folders.")))
         lines += part("codetable", figure_lines(PLOTS[2], codetable, (
-            "Regulated depth of every code (trip depth plus the run's offset)",
+            "Regulated depth of every code, the trip depth plus the run's offset",
             "no trim run is in these folders.")) + codetable_part(main, runs))
         lines += part("before", before_trim_part(main, summaries, runs, records,
                                                   recorded["mismatch"]))

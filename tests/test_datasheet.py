@@ -39,7 +39,9 @@ def test_a_missed_row_is_not_met(made):
     rows, _, text = made
     assert rows["settle"].status() == "not met at ss, listed in signoff/pending"
     assert rows["ripple"].status() == "met"
+    # main_tt also has a value at ss, where a single-bench run judged it outside its corners
     assert rows["main_tt"].status() == "met"
+    assert rows["main_tt"].minimum() == "0.573 V (tt)"
     assert "not met at ss" in text
 
 
@@ -91,6 +93,9 @@ def test_errors_before_and_after_trim(made):
     # the model's ss corner: -0.2 mV/K from 27 C, largest at 70 C, its sign from depth_v
     assert "8.6 over 0 to 70 C" in after
     assert "-8.6" in after and "+5.4" in after
+    # the model sweeps 25 and 30 C, not 27 C
+    assert "not swept (-0.2 at 25 C, +0.3 at 30 C)" in after
+    assert "to codes 12 to 14" in after
 
 
 def test_missing_record_is_stated(made):
