@@ -75,6 +75,7 @@ class Row:
     kind: str = "models"
     pending: str = ""
     setting: str = ""
+    locked: bool = False
 
     @property
     def bench(self):
@@ -155,7 +156,7 @@ def read_config(root, path):
         corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
                               float(entry["temp"]), passives))
     for entry in data.get("spec", []):
-        rows.append(entry)
+        rows.append(dict(entry, locked=Path(path).name.endswith(".limits.toml")))
     return corners, rows, data
 
 
@@ -218,7 +219,8 @@ def load_rows(root, configs=CONFIGS):
                             statistic=entry.get("statistic", "worst"),
                             stretch=entry.get("stretch", False), drawn=drawn, kind=kind,
                             pending=pending.get(f"{config}:spec:{entry['name']}", ""),
-                            setting=settings.get(entry["figure"].split(".")[0], "")))
+                            setting=settings.get(entry["figure"].split(".")[0], ""),
+                            locked=entry["locked"]))
     say(f"{len(rows)} rows and {len(corners)} corners from {', '.join(configs)}")
     return corners, rows
 
@@ -445,6 +447,8 @@ class Summary:
 
     def typical(self):
         typical = sorted(one.value for one in self.values if one.corner == "tt")
+        if "tt" not in self.row.corners:
+            return "not run at tt"
         if not typical:
             return "no tt figure" if self.values else NO_FIGURE
         if len(typical) == 1:
@@ -614,15 +618,18 @@ def corners_part(corners):
                       [12, 12, 12, 18, 16])
 
 
-def figures_part(summaries):
+def figures_part(summaries, locked):
     rows = []
     for summary in summaries:
         row = summary.row
+        if row.locked != locked:
+            continue
         rows.append([f"``{row.name}``", plain(row.about), summary.minimum(), summary.typical(),
                      summary.maximum(), row.limit(), summary.status(), summary.conditions(),
                      summary.runs(), summary.source()])
-    return list_table(["Row", "Figure", "Min", "Typical", "Max", "Limit", "Status", "Corners",
-                       "Run", "Source"], rows, [12, 22, 8, 8, 8, 8, 10, 8, 8, 8])
+    return list_table(["Row", "Figure", "Min", "Typical", "Max", "Limit", "Status",
+                       "Conditions", "Run", "Source"], rows,
+                      [10, 18, 8, 8, 8, 8, 12, 12, 8, 8])
 
 
 def before_trim_part(corners, summaries, runs, records, mismatch):
@@ -1037,7 +1044,8 @@ def generate(folders, root, doc, records):
                  "do not edit", ""]
         lines += part("runs", runs_part(runs, records, recorded))
         lines += part("corners", corners_part(corners))
-        lines += part("figures", figures_part(summaries))
+        lines += part("figures", figures_part(summaries, locked=True))
+        lines += part("project figures", figures_part(summaries, locked=False))
         lines += part("startup", figure_lines(PLOTS[0], startup, (
             "Well depth, VREF, REF_OK and VDD from power-on at code 13",
             "no system run at tt or ss is in these folders.")))

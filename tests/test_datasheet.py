@@ -184,3 +184,14 @@ def test_whole_runs_of_a_signoff_folder(tmp_path):
     assert rows["floor"].minimum() == "0.13 V (ss)"
     assert rows["pump_oxide"].source() == "extracted layout"
     assert "wetwell.sim.system" not in rows["floor"].runs()
+
+
+def test_locked_rows_stand_apart(made):
+    rows, _, text = made
+    print("the specification's rows and the project's rows in two tables")
+    locked = text[text.index(".. part figures"):text.index(".. end of part figures")]
+    added = text[text.index(".. part project figures"):text.index(".. end of part project figures")]
+    assert "``main_tt``" in locked and "``leakage_cut``" in locked
+    assert "``system_forward``" not in locked and "``system_forward``" in added
+    assert "``pump_oxide``" in added
+    assert rows["leakage_cut"].typical() == "not run at tt"
