@@ -530,6 +530,7 @@ def summarize(rows, runs, corners=()):
 class Record:
     label: str
     rows: list
+    comment: str = ""
 
 
 def read_record(folder, kind):
@@ -558,7 +559,7 @@ def read_record(folder, kind):
     if not rows:
         raise DatasheetError(f"{path} holds no data row")
     say(f"{len(rows)} rows from {path}")
-    return Record(label=str(path), rows=rows)
+    return Record(label=str(path), rows=rows, comment=lines[0].lstrip("# ").strip())
 
 
 def signed_error(entry):
@@ -606,9 +607,10 @@ def runs_part(runs, records, recorded):
         if record is None:
             rows.append([f"``{records / name}``", "model record", "not there yet", "model"])
         else:
-            rows.append([f"``{record.label}``", "model record", f"{len(record.rows)} rows",
-                         "model"])
-    return list_table(["Run", "Benches", "Values", "Netlists"], rows, [34, 30, 12, 24])
+            rows.append([f"``{record.label}``", f"model record, {plain(record.comment)}",
+                         f"{len(record.rows)} rows", "model"])
+    return list_table(["Run", "Benches or record", "Values", "Netlists"], rows,
+                      [30, 40, 10, 20])
 
 
 def corners_part(corners):
@@ -757,6 +759,60 @@ def after_trim_part(corners, runs, records, trimtemp, mismatch):
     lines += list_table(["Temperature", "Mean (mV)", "Sigma (mV)", "Largest (mV)",
                          f"Beyond {TRIM_LIMIT_MV:g} mV"], rows, [16, 14, 14, 14, 16])
     return lines
+
+
+def ramp_runs(folder):
+    """Power-on runs of make ramps, one out-folder for each corner and ramp time."""
+    found = []
+    if not folder.is_dir():
+        return found
+    for out in sorted(path for path in folder.iterdir() if path.is_dir()):
+        corner, _, ramp = out.name.partition("-")
+        for bench in sorted((out / "spec" / "ramp").glob(f"{corner}*")):
+            if bench.is_dir():
+                found.append((corner, ramp, out, bench))
+    return sorted(found, key=lambda entry: (seconds(entry[1]), entry[0]))
+
+
+def seconds(text):
+    try:
+        return float(text)
+    except ValueError:
+        return math.inf
+
+
+def ramp_time(text):
+    value = seconds(text)
+    if not math.isfinite(value):
+        return text
+    return f"{value * 1e3:g} ms" if value >= 1e-3 else f"{value * 1e6:g} us"
+
+
+def ramps_part(folder, root):
+    found = ramp_runs(folder)
+    if not found:
+        say(f"no ramp run in {folder}")
+        return [f"No run of ``make ramps`` is in ``{relative(folder, root)}``, so no power-on "
+                "figures at the ends of the ramp range are shown.", ""]
+    rows = []
+    for corner, ramp, out, bench in found:
+        figures = read_figures(bench)
+        cells = [ramp_time(ramp), corner]
+        if "ramp_well_max_v" not in figures:
+            cells += ["no figure, the run gave none (see its run.log)", "", "", ""]
+        else:
+            cells.append(f"{figures['ramp_well_max_v']:.3f}")
+            for name, form in (("refok_us", "{:.1f}"), ("refok_error_pct", "{:.1f}"),
+                               ("depth_v", "{:.3f}")):
+                cells.append(form.format(figures[name]) if name in figures else "not printed")
+        cells += [f"``{relative(out, root)}``",
+                  cells_source(bench / "cells.spice") if (bench / "cells.spice").is_file()
+                  else "not kept"]
+        rows.append(cells)
+    return list_table(["Ramp", "Corner", "Highest well voltage during the ramp (V)",
+                       "REF_OK after VDD at 90% (us)", "VREF error when REF_OK rises (%)",
+                       "Settled depth (V)", "Run", "Source"], rows,
+                      [8, 8, 14, 12, 12, 10, 20, 16])
 
 
 def records_part(records, ripple, limit_cycle):
@@ -1020,8 +1076,8 @@ def figure_lines(name, made, caption):
 
 # the generated file
 
-def generate(folders, root, doc, records):
-    root, doc, records = Path(root), Path(doc), Path(records)
+def generate(folders, root, doc, records, ramps="build/ramps"):
+    root, doc, records, ramps = Path(root), Path(doc), Path(records), Path(ramps)
     corners, rows = load_rows(root)
     runs = find_runs(folders, root)
     attach_sources(runs, rows)
@@ -1066,6 +1122,7 @@ def generate(folders, root, doc, records):
                           f"{records / RECORDS['trimtemp'][0]} is not there yet.")))
         lines += part("records", records_part(records, recorded["ripple"],
                                               recorded["limit_cycle"]))
+        lines += part("ramps", ramps_part(ramps, root))
 
         # replace the datasheet's files
         doc.mkdir(parents=True, exist_ok=True)
@@ -1086,9 +1143,10 @@ def main(argv=None):
     parser.add_argument("--root", default=".", help="project root with signoff/")
     parser.add_argument("--doc", default="doc", help="folder for the tables and plots")
     parser.add_argument("--records", default="doc/records", help="folder of the model's records")
+    parser.add_argument("--ramps", default="build/ramps", help="folder of the runs of make ramps")
     args = parser.parse_args(argv)
     try:
-        generate(args.folders, args.root, args.doc, args.records)
+        generate(args.folders, args.root, args.doc, args.records, args.ramps)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr, flush=True)
         return 1

@@ -20,7 +20,7 @@ spec.loader.exec_module(datasheet)
 def made(tmp_path_factory):
     doc = tmp_path_factory.mktemp("doc")
     summaries = datasheet.generate([CASES / "run_a", CASES / "run_b"], ROOT, doc,
-                                   CASES / "records")
+                                   CASES / "records", CASES / "ramps")
     return {one.row.name: one for one in summaries}, doc, (doc / "datasheet_tables.rst").read_text()
 
 
@@ -195,3 +195,21 @@ def test_locked_rows_stand_apart(made):
     assert "``system_forward``" not in locked and "``system_forward``" in added
     assert "``pump_oxide``" in added
     assert rows["leakage_cut"].typical() == "not run at tt"
+
+
+def test_ramp_runs_at_both_ends(made):
+    _, _, text = made
+    print("power-on figures of make ramps, one run with figures and one that stopped")
+    ramps = text[text.index(".. part ramps"):text.index(".. end of part ramps")]
+    fast = ramps[ramps.index("   * - 5 us"):ramps.index("   * - 1 ms")]
+    slow = ramps[ramps.index("   * - 1 ms"):]
+    assert "0.443" in fast and "34.3" in fast and "3.7" in fast
+    assert "schematic, wwb_pump_core extracted" in fast
+    assert "no figure" in slow and "0.443" not in slow
+
+
+def test_without_ramp_runs(tmp_path):
+    summaries = datasheet.generate([CASES / "run_c"], ROOT, tmp_path, CASES / "records",
+                                   tmp_path / "no_ramps")
+    text = (tmp_path / "datasheet_tables.rst").read_text()
+    assert "No run of ``make ramps``" in text
