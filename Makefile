@@ -80,11 +80,12 @@ crossings: gen layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# datasheet tables and plots from the last signoff run and the model's records
+# datasheet tables and plots from the last signoff run, the model's records and make ramps
 RUNS ?= build/signoff
+RAMPS ?= build/ramps
 
 datasheet:
-	$(PYTHON) doc/datasheet.py $(RUNS)
+	$(PYTHON) doc/datasheet.py $(RUNS) --ramps $(RAMPS)
 
 # every configuration in signoff/: the drawn pump alone, then the whole generator
 signoff: gen layout

@@ -78,7 +78,7 @@ make test    # what CI runs: the pytest suite, signoff run of signoff/pump.toml 
 make layout  # draws the pump core into build/layout/wwb_pump.gds
 make ramps   # power-on at the 5 us and 1 ms ends of the VDD ramp range, tt and ss, outside CI
 make crossings  # the block benches and the system bench at the crossings of the ranges, outside CI
-make datasheet  # the datasheet's tables and plots from build/signoff and doc/records (RUNS="DIR ..." for other run folders)
+make datasheet  # the datasheet's tables and plots from build/signoff, doc/records and build/ramps (RUNS="DIR ..." for other run folders)
 ```
 
 `make sim` prints the system bench's `depth_v`, `settle_us` and `read_errors` and the supply bench's `idd_ua`.
