@@ -771,7 +771,12 @@ def ramp_runs(folder):
         for bench in sorted((out / "spec" / "ramp").glob(f"{corner}*")):
             if bench.is_dir():
                 found.append((corner, ramp, out, bench))
-    return sorted(found, key=lambda entry: (seconds(entry[1]), entry[0]))
+    order = ("tt", "ss", "ff", "sf", "fs")
+    return sorted(found, key=lambda entry: (seconds(entry[1]), ordered_index(entry[0], order)))
+
+
+def ordered_index(name, order):
+    return (order.index(name), name) if name in order else (len(order), name)
 
 
 def seconds(text):
@@ -799,7 +804,7 @@ def ramps_part(folder, root):
         figures = read_figures(bench)
         cells = [ramp_time(ramp), corner]
         if "ramp_well_max_v" not in figures:
-            cells += ["no figure, the run gave none (see its run.log)", "", "", ""]
+            cells += ["no figure: the run printed none (see its run.log)", "", "", ""]
         else:
             cells.append(f"{figures['ramp_well_max_v']:.3f}")
             for name, form in (("refok_us", "{:.1f}"), ("refok_error_pct", "{:.1f}"),
@@ -850,7 +855,13 @@ def codetable_part(corners, runs):
                       for _, values, trip_only in columns]
         rows.append(cells)
     header = (["Code"] + [f"{name} (V)" for name, _, _ in columns]) * 2
-    return list_table(header, rows)
+    lines = list_table(header, rows)
+    trip_only = [name for name, _, trip in columns if trip]
+    if trip_only:
+        lines += [f"The trim run at {', '.join(trip_only)} printed no offset from trip to "
+                  "regulated mean, so that column gives the trip depth of each code alone "
+                  "(marked trip).", ""]
+    return lines
 
 
 # code tables of the trim bench
