@@ -249,6 +249,8 @@ def read_values(path, run):
     values = []
     for index, fields in enumerate(table[1:], start=2):
         where = f"{path}, line {index}"
+        if not fields:
+            continue
         if len(fields) != len(HEADER):
             raise DatasheetError(f"{where}: {len(fields)} fields, expected {len(HEADER)}")
         row, place, text, unit, netlist = (part.strip() for part in fields)

@@ -141,6 +141,16 @@ def test_a_garbled_record_is_rejected(tmp_path):
         datasheet.generate([CASES / "run_a"], ROOT, tmp_path, CASES / "records_garbled")
 
 
+@pytest.mark.parametrize("case, message", [("records_bad_value", "is not a number"),
+                                           ("records_bad_column", "header"),
+                                           ("records_bad_nan", "not a finite number")])
+def test_a_record_with_a_bad_field_is_rejected(case, message, tmp_path):
+    print(f"record case {case}")
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.generate([CASES / "run_a"], ROOT, tmp_path, CASES / case)
+    assert not (tmp_path / "datasheet_tables.rst").exists()
+
+
 def test_command_line_fails_with_a_message(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "doc" / "datasheet.py"),
                              str(CASES / "garbled_value"), "--doc", str(tmp_path)],
@@ -213,3 +223,13 @@ def test_without_ramp_runs(tmp_path):
                                    tmp_path / "no_ramps")
     text = (tmp_path / "datasheet_tables.rst").read_text()
     assert "No run of ``make ramps``" in text
+
+
+def test_a_garbled_waveform_keeps_the_last_datasheet(tmp_path):
+    print("a garbled system.txt stops the generator and leaves the files it made before")
+    datasheet.generate([CASES / "run_a"], ROOT, tmp_path, CASES / "records", CASES / "ramps")
+    before = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
+    with pytest.raises(datasheet.DatasheetError, match="system.txt"):
+        datasheet.generate([CASES / "run_d"], ROOT, tmp_path, CASES / "records", CASES / "ramps")
+    after = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
+    assert after == before
