@@ -105,6 +105,7 @@ class Value:
     netlist: str
     run: "Run"
     place: str = ""
+    bound: bool = False
 
     @property
     def corner(self):
@@ -321,6 +322,26 @@ def read_figures(folder):
     return found
 
 
+def lower_bounds(folder):
+    """Figures that a bench printed as lower bounds, because the run ended before they came.
+
+    The power-on measurement prints the run's length as the settle time of a well or a
+    VREF that never settled, with a note that names it.
+    """
+    found = set()
+    for name in LOGS:
+        if not (folder / name).is_file():
+            continue
+        for line in (folder / name).read_text(errors="replace").splitlines():
+            if not (line.startswith("note: ") and "lower bound" in line):
+                continue
+            if line.startswith("note: well "):
+                found.add("settle_us")
+            elif line.startswith("note: VREF "):
+                found.add("ref_start_us")
+    return found
+
+
 def bench_folder(runs, bench, corner):
     """Folder of a bench's run at a corner, from the last run folder that holds one."""
     for run in reversed(runs):
@@ -421,6 +442,11 @@ def merge(runs):
     return table
 
 
+def shown(value, unit):
+    """A value of a row, marked where the bench printed it as a lower bound."""
+    return ("beyond " if value.bound else "") + show(value.value, unit)
+
+
 def show(value, unit):
     text = f"{value:.4g}"
     return f"{text} {unit}".strip()
@@ -439,7 +465,7 @@ class Summary:
 
     def extreme(self, pick):
         best = pick(self.values, key=lambda one: one.value)
-        return f"{show(best.value, self.row.unit)} ({best.corner})"
+        return f"{shown(best, self.row.unit)} ({best.corner})"
 
     def minimum(self):
         return self.extreme(min) if self.values else NO_FIGURE
@@ -448,14 +474,15 @@ class Summary:
         return self.extreme(max) if self.values else NO_FIGURE
 
     def typical(self):
-        typical = sorted(one.value for one in self.values if one.corner == "tt")
+        typical = sorted((one for one in self.values if one.corner == "tt"),
+                         key=lambda one: one.value)
         if "tt" not in self.row.corners:
             return "not run at tt"
         if not typical:
             return "no tt figure" if self.values else NO_FIGURE
         if len(typical) == 1:
-            return show(typical[0], self.row.unit)
-        return f"{typical[0]:.4g} to {show(typical[-1], self.row.unit)}"
+            return shown(typical[0], self.row.unit)
+        return f"{shown(typical[0], '')} to {shown(typical[-1], self.row.unit)}"
 
     def missing(self):
         measured = {one.corner for one in self.values}
@@ -507,6 +534,10 @@ def summarize(rows, runs, corners=()):
         for value in values:
             words = value.where.replace(",", " ").split()
             value.place = next((word for word in words if word in corners), "")
+    for row in rows:
+        for value in table.get(row.name, []):
+            folder = value.run.spec / row.bench / value.corner
+            value.bound = folder.is_dir() and row.figure.split(".")[1] in lower_bounds(folder)
     for name in table:
         if name not in known:
             say(f"values of {name} belong to no row of the configurations and are left out")
@@ -648,8 +679,11 @@ def before_trim_part(corners, summaries, runs, records, mismatch):
         if "depth_v" in figures:
             depth = figures["depth_v"]
             settle = figures.get("settle_us")
-            cells += [f"{depth:.3f}", mv(1e3 * (depth - TARGET_DEPTH)),
-                      f"{settle:.0f}" if settle is not None else "not printed"]
+            _, folder = bench_folder(runs, "system", name)
+            beyond = "beyond " if "settle_us" in lower_bounds(folder) else ""
+            unsettled = " (not settled)" if beyond else ""
+            cells += [f"{depth:.3f}{unsettled}", mv(1e3 * (depth - TARGET_DEPTH)),
+                      f"{beyond}{settle:.0f}" if settle is not None else "not printed"]
         else:
             cells += ["no system run", "", ""]
         if level is not None:
@@ -806,20 +840,23 @@ def ramps_part(folder, root):
         figures = read_figures(bench)
         cells = [ramp_time(ramp), corner]
         if "ramp_well_max_v" not in figures:
-            cells += ["no figure: the run printed none (see its run.log)", "", "", ""]
+            cells += ["no figure: the run printed none (see its run.log)", "", "", "", ""]
         else:
             cells.append(f"{figures['ramp_well_max_v']:.3f}")
             for name, form in (("refok_us", "{:.1f}"), ("refok_error_pct", "{:.1f}"),
-                               ("depth_v", "{:.3f}")):
-                cells.append(form.format(figures[name]) if name in figures else "not printed")
+                               ("depth_v", "{:.3f}"), ("settle_us", "{:.0f}")):
+                text = form.format(figures[name]) if name in figures else "not printed"
+                if name in figures and name in lower_bounds(bench):
+                    text = f"beyond {text}"
+                cells.append(text)
         cells += [f"``{relative(out, root)}``",
                   cells_source(bench / "cells.spice") if (bench / "cells.spice").is_file()
                   else "not kept"]
         rows.append(cells)
     return list_table(["Ramp", "Corner", "Highest well voltage during the ramp (V)",
                        "REF_OK after VDD at 90% (us)", "VREF error when REF_OK rises (%)",
-                       "Settled depth (V)", "Run", "Source"], rows,
-                      [8, 8, 14, 12, 12, 10, 20, 16])
+                       "Depth in the settled window (V)", "Settle (us)", "Run", "Source"], rows,
+                      [7, 7, 13, 11, 11, 10, 9, 18, 14])
 
 
 def records_part(records, ripple, limit_cycle):

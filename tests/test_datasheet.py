@@ -31,7 +31,7 @@ def test_least_and_greatest_over_the_corners(made):
     assert rows["ripple"].maximum() == "15 mV (ss)"
     assert rows["ripple"].typical() == "12 mV"
     assert rows["settle"].minimum() == "106.6 us (ff)"
-    assert rows["settle"].maximum() == "171 us (ss)"
+    assert rows["settle"].maximum() == "beyond 171 us (ss)"
     assert rows["settle"].typical() == "146.1 us"
 
 
