@@ -853,10 +853,16 @@ def ramps_part(folder, root):
                   cells_source(bench / "cells.spice") if (bench / "cells.spice").is_file()
                   else "not kept"]
         rows.append(cells)
-    return list_table(["Ramp", "Corner", "Highest well voltage during the ramp (V)",
-                       "REF_OK after VDD at 90% (us)", "VREF error when REF_OK rises (%)",
-                       "Depth in the settled window (V)", "Settle (us)", "Run", "Source"], rows,
-                      [7, 7, 13, 11, 11, 10, 9, 18, 14])
+    lines = list_table(["Ramp", "Corner", "Highest well voltage during the ramp (V)",
+                        "REF_OK after VDD at 90% (us)", "VREF error when REF_OK rises (%)",
+                        "Depth in the settled window (V)", "Settle (us)", "Run", "Source"],
+                       rows, [7, 7, 13, 11, 11, 10, 9, 18, 14])
+    early = [f"{ramp_time(ramp)} at {corner}" for corner, ramp, _, bench in found
+             if read_figures(bench).get("refok_us", 0) < 0]
+    if early:
+        lines += [f"On the {' and '.join(early)} ramp REF_OK rose before VDD reached 90%, "
+                  "so its time is negative.", ""]
+    return lines
 
 
 def records_part(records, ripple, limit_cycle):
