@@ -491,17 +491,21 @@ class Summary:
     def status(self):
         if not self.values:
             return NO_FIGURE
-        failed = ordered({one.corner for one in self.values if not self.row.within(one.value)},
-                         self.row.corners)
+
+        # A lower bound is no measured figure, so it meets no row.
+        failed = ordered({one.corner for one in self.values
+                          if one.bound or not self.row.within(one.value)}, self.row.corners)
         missing = self.missing()
+        passed = [corner for corner in self.row.corners
+                  if corner not in failed and corner not in missing]
+        parts = []
         if failed:
-            text = f"not met at {', '.join(failed)}"
-        elif missing:
-            text = "met where measured"
-        else:
-            text = "met"
+            parts.append(f"not met at {', '.join(failed)}")
         if missing:
-            text += f"; no figure at {', '.join(missing)}"
+            parts.append(f"no figure at {', '.join(missing)}")
+        if passed:
+            parts.append(f"met at {', '.join(passed)}" if parts else "met")
+        text = ", ".join(parts)
         if self.row.stretch:
             text += " (stretch)"
         if self.row.pending:
@@ -860,8 +864,8 @@ def ramps_part(folder, root):
     early = [f"{ramp_time(ramp)} at {corner}" for corner, ramp, _, bench in found
              if read_figures(bench).get("refok_us", 0) < 0]
     if early:
-        lines += [f"On the {' and '.join(early)} ramp REF_OK rose before VDD reached 90%, "
-                  "so its time is negative.", ""]
+        lines += [f"REF_OK rose before VDD reached 90% in these runs ({', '.join(early)}), "
+                  "so their REF_OK times are negative.", ""]
     return lines
 
 

@@ -37,7 +37,7 @@ def test_least_and_greatest_over_the_corners(made):
 
 def test_a_missed_row_is_not_met(made):
     rows, _, text = made
-    assert rows["settle"].status() == "not met at ss, listed in signoff/pending"
+    assert rows["settle"].status() == "not met at ss, met at tt, ff, listed in signoff/pending"
     assert rows["ripple"].status() == "met"
     # main_tt also has a value at ss, where a single-bench run judged it outside its corners
     assert rows["main_tt"].status() == "met"
@@ -176,6 +176,7 @@ def test_source_of_a_run_without_netlists(tmp_path):
     assert rows["floor"].source() == "schematic, wwb_pump_core extracted"
     assert rows["leakage_cut"].source() == "schematic, wwb_pump_core extracted"
     assert rows["leakage_cut"].status().startswith("not met at ff")
+    assert rows["floor"].status() == "no figure at ss, ff, met at tt"
 
 
 def test_conditions_name_the_bench_and_corners(made):
