@@ -57,14 +57,14 @@ During power-on the clamp holds the well at VSS, first through a ramp diode and 
 
 The VDD ramp must take at least 5 us. A faster ramp couples more current through the array's 200 pF from deep n-well to p-well than the clamp's ramp diode can carry below 0.5 V at ss and 0 C. `make ramps` runs power-on at the 5 us end and at a 1 ms ramp, at tt and ss, on the well lump:
 
-| Ramp | Corner | Highest well voltage during the ramp | REF_OK after VDD at 90% | VREF error when REF_OK rises |
-|---|---|---|---|---|
-| 5 us | tt | 0.443 V | 34.3 us | 3.7% |
-| 5 us | ss | 0.484 V | 19.6 us | 17.0% |
-| 1 ms | tt | no figure: ngspice stopped at 154 us, with VDD at 0.28 V, on a time step too small | | |
-| 1 ms | ss | no figure: ngspice stopped at 182 us, the same way | | |
+| Ramp | Corner | Highest well voltage during the ramp | REF_OK after VDD at 90% | VREF error when REF_OK rises | Depth in the settled window, settle time |
+|---|---|---|---|---|---|
+| 5 us | tt | 0.443 V | 34.4 us | 3.6% | 0.591 V, 141 us |
+| 5 us | ss | 0.246 V | 19.6 us | 15.8% | 0.115 V, beyond 170 us |
+| 1 ms | tt | 0.295 V | 38.2 us before | 4.9% | 0.608 V, 132 us |
+| 1 ms | ss | 0.039 V | 35.3 us before | 44.0% | 0.142 V, beyond 170 us |
 
-These figures come from the schematic with the pump core extracted (`make ramps` on this machine). The 1 ms runs stopped at a trim driver of the bench whose input source sat at the final VDD above a supply that was still ramping. That source now ramps with VDD, but the 1 ms runs have not been made again, so the slow end of the range is not shown yet.
+These figures come from the schematic with the pump core extracted, in the four runs that `make ramps` makes (`signoff sim benches/ramps.toml ramp --corner C --at ramp=R`), made on this machine on the tree of 9cf9889, whose circuits and benches are those of this version. On the 1 ms ramp REF_OK rises before VDD reaches 90%, and at ss it rises with VREF 44% short of its level, because the REF_OK timer runs out while the reference's replica loop still relaxes at 0 C (row ref_block_ready). At ss the well is not regulated by the end of either run, for the cause that holds the settle row open (item tap-reset).
 
 ## Using it
 
