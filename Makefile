@@ -8,9 +8,9 @@ CONFIG := signoff/wetwell.toml
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen layout picture sim test pytest signoff pending ramps crossings clean
+.PHONY: all gen layout model picture sim test pytest signoff pending ramps crossings clean
 
-all: gen layout
+all: gen layout model
 
 # generated includes
 build/scan/system.inc: benches/system.sp $(wildcard cells/*.sp array/*.sp) $(PATTERNS) wwb/scan.py wwb/netlist.py
@@ -37,6 +37,17 @@ build/layout/wwb_pump.gds: layout/wwb_pump.py
 	$(PYTHON_EXE) layout/wwb_pump.py $@
 
 layout: build/layout/wwb_pump.gds
+
+# real-number model under Verilator
+VERILATOR ?= verilator
+MODEL_SOURCES := model/wwb_model.sv
+
+build/model/wwb_model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	$(VERILATOR) --binary --timing -O2 -Wno-ZERODLY --top-module wwb_model --Mdir build/model/obj -o ../wwb_model $(MODEL_SOURCES) > build/model/build.log
+	@echo "model: built $@"
+
+model: build/model/wwb_model
 
 # layout picture for the documents
 picture: build/layout/wwb_pump.gds layout/render.py
@@ -81,7 +92,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/: the drawn pump alone, then the whole generator
-signoff: gen layout
+signoff: gen layout model
 	@status=0; $(SIGNOFF) run signoff/pump.toml || status=$$?; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; exit $$status
 

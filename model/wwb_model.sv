@@ -1,0 +1,325 @@
+// wetwell-bias real-number model
+
+`timescale 1ns / 1ps
+
+module wwb_model;
+
+  localparam real HALF_PERIOD_NS = 500.0;
+  localparam int MAX_DEPTHS = 32;
+
+  // run condition
+  string parameter_file;
+  string wave_file;
+  int code;
+  real temp_c;
+  real load_a;
+  real start_depth;
+  int boost_at_start;
+  real duration_us;
+  real step_ns;
+  real decimate_ns;
+  int cycles_wanted;
+
+  // parameters at the run's temperature
+  real params[string];
+  real vref;
+  real trip;
+  real boost_offset;
+  real hysteresis;
+  real delay_stop_ns;
+  real delay_start_ns;
+  real transfer_delay_ns;
+  int depth_count;
+  real depth_grid[MAX_DEPTHS];
+  real charge_weak[MAX_DEPTHS];
+  real charge_strong[MAX_DEPTHS];
+  real capacitance[MAX_DEPTHS];
+  real leakage[MAX_DEPTHS];
+
+  // state
+  bit clk = 0;
+  bit ready = 0;
+  real depth;
+  bit decision;
+  bit pump_req;
+  bit boost;
+  bit armed;
+  bit change_pending;
+  real change_at_ns;
+  int transfers;
+
+  // measurement
+  real area;
+  real stop_time_ns[$];
+  real stop_area[$];
+  real stop_depth[$];
+  real cycle_low[$];
+  real cycle_high[$];
+  real low_since_stop;
+  real high_since_stop;
+  int first_regulated;
+  real first_stop_after_boost;
+  int wave;
+  real next_sample_ns;
+
+  function automatic real lookup(string name);
+    if (!params.exists(name)) $fatal(1, "model: parameter %s missing from %s", name, parameter_file);
+    return params[name];
+  endfunction
+
+  function automatic real option_real(string name, real fallback);
+    real value;
+    if ($value$plusargs({name, "=%f"}, value)) return value;
+    return fallback;
+  endfunction
+
+  function automatic int option_int(string name, int fallback);
+    int value;
+    if ($value$plusargs({name, "=%d"}, value)) return value;
+    return fallback;
+  endfunction
+
+  function automatic bit is_number(string text);
+    bit digit = 0;
+    for (int i = 0; i < text.len(); i++) begin
+      if (text[i] >= "0" && text[i] <= "9") digit = 1;
+      else if (!(text[i] inside {"+", "-", ".", "e", "E"})) return 0;
+    end
+    return digit;
+  endfunction
+
+  // Read every "name value source" line; a line that gives no value stops the run.
+  task automatic read_parameters();
+    int fd;
+    int fields;
+    string line;
+    string name;
+    string text;
+    fd = $fopen(parameter_file, "r");
+    if (fd == 0) $fatal(1, "model: can't open %s", parameter_file);
+    while ($fgets(line, fd) > 0) begin
+      if (line.len() < 2 || line.substr(0, 0) == "#") continue;
+      fields = $sscanf(line, "%s %s", name, text);
+      if (fields != 2 || !is_number(text)) $fatal(1, "model: unreadable line in %s: %s", parameter_file, line);
+      params[name] = text.atoreal();
+    end
+    $fclose(fd);
+  endtask
+
+  // Interpolate a parameter between the block runs' temperatures.
+  // Leakage is interpolated on a log scale, because junction currents grow exponentially with temperature.
+  function automatic real at_temperature(string name, bit logarithmic = 0);
+    int count;
+    int index;
+    real low_temp;
+    real high_temp;
+    real low_value;
+    real high_value;
+    real share;
+    count = int'(lookup("temps"));
+    if (count == 1) return lookup($sformatf("%s_0", name));
+    index = 0;
+    while (index < count - 2 && temp_c > lookup($sformatf("temp_%0d", index + 1))) index++;
+    low_temp = lookup($sformatf("temp_%0d", index));
+    high_temp = lookup($sformatf("temp_%0d", index + 1));
+    low_value = lookup($sformatf("%s_%0d", name, index));
+    high_value = lookup($sformatf("%s_%0d", name, index + 1));
+    share = (temp_c - low_temp) / (high_temp - low_temp);
+    if (share < 0.0) share = 0.0;
+    if (share > 1.0) share = 1.0;
+    if (logarithmic && low_value > 0.0 && high_value > 0.0)
+      return low_value * ((high_value / low_value) ** share);
+    return low_value + share * (high_value - low_value);
+  endfunction
+
+  // Interpolate a table linearly in depth, held flat beyond its ends.
+  function automatic real at_depth(real values[MAX_DEPTHS], real where);
+    int index;
+    real share;
+    if (where <= depth_grid[0]) return values[0];
+    if (where >= depth_grid[depth_count - 1]) return values[depth_count - 1];
+    index = 0;
+    while (where > depth_grid[index + 1]) index++;
+    share = (where - depth_grid[index]) / (depth_grid[index + 1] - depth_grid[index]);
+    return values[index] + share * (values[index + 1] - values[index]);
+  endfunction
+
+  task automatic prepare();
+    read_parameters();
+    vref = at_temperature($sformatf("vref_%0d", code));
+    trip = at_temperature($sformatf("trip_%0d", code));
+    boost_offset = at_temperature("boost_offset");
+    hysteresis = at_temperature("hysteresis");
+    delay_stop_ns = at_temperature("delay_stop") * 1e9;
+    delay_start_ns = at_temperature("delay_start") * 1e9;
+    transfer_delay_ns = at_temperature("transfer_delay") * 1e9;
+    depth_count = int'(lookup("depths"));
+    if (depth_count < 2 || depth_count > MAX_DEPTHS) $fatal(1, "model: %0d depths in the tables", depth_count);
+    for (int k = 0; k < depth_count; k++) begin
+      depth_grid[k] = lookup($sformatf("depth_%0d", k));
+      charge_weak[k] = at_temperature($sformatf("charge_weak_%0d", k));
+      charge_strong[k] = at_temperature($sformatf("charge_strong_%0d", k));
+      capacitance[k] = at_temperature($sformatf("capacitance_%0d", k));
+      leakage[k] = at_temperature($sformatf("leakage_%0d", k), 1);
+      if (k > 0 && depth_grid[k] <= depth_grid[k - 1]) $fatal(1, "model: depths must rise");
+      if (capacitance[k] <= 0.0) $fatal(1, "model: capacitance at depth %g is not positive", depth_grid[k]);
+    end
+  endtask
+
+  // Depths at which the comparator stops and restarts the pump
+  function automatic real stop_level();
+    return boost ? trip - boost_offset : trip;
+  endfunction
+
+  function automatic real start_level();
+    return stop_level() - hysteresis;
+  endfunction
+
+  // Record a pump stop and the extremes of the cycle it closes
+  task automatic record_stop(real now_ns);
+    stop_time_ns.push_back(now_ns);
+    stop_area.push_back(area);
+    stop_depth.push_back(depth);
+    cycle_low.push_back(low_since_stop);
+    cycle_high.push_back(high_since_stop);
+    low_since_stop = depth;
+    high_since_stop = depth;
+    if (boost) begin
+      first_stop_after_boost = depth;
+      boost = 0;
+    end else if (first_regulated < 0) begin
+      first_regulated = stop_time_ns.size() - 1;
+      if (first_stop_after_boost < 0.0) first_stop_after_boost = depth;
+    end
+  endtask
+
+  // Start the run
+  initial begin
+    if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "model: +params=FILE is required");
+    if (!$value$plusargs("wave=%s", wave_file)) wave_file = "";
+    code = option_int("code", -1);
+    if (code < 0) $fatal(1, "model: +code=N is required");
+    temp_c = option_real("temp", 27.0);
+    load_a = option_real("load", 0.0);
+    start_depth = option_real("start", 0.0);
+    boost_at_start = option_int("boost", 0);
+    duration_us = option_real("duration", 1000.0);
+    step_ns = option_real("step", 10.0);
+    decimate_ns = option_real("decimate", 1000.0);
+    cycles_wanted = option_int("cycles", 0);
+
+    prepare();
+    depth = start_depth;
+    boost = boost_at_start != 0;
+    decision = depth < start_level();
+    pump_req = decision;
+    area = 0.0;
+    low_since_stop = depth;
+    high_since_stop = depth;
+    first_regulated = -1;
+    first_stop_after_boost = -1.0;
+    wave = 0;
+    if (wave_file != "") begin
+      wave = $fopen(wave_file, "w");
+      if (wave == 0) $fatal(1, "model: can't write %s", wave_file);
+      $fdisplay(wave, "time_us,depth_v,pump_req,boost");
+    end
+    next_sample_ns = 0.0;
+    $display("model: code %0d, %.1f C, trip %.4f V, VREF %.4f V, hysteresis %.2f mV, load %.3g A",
+             code, temp_c, trip, vref, hysteresis * 1e3, load_a);
+    ready = 1;
+
+    #(duration_us * 1e3);
+    finish_run();
+  end
+
+  // 1 MHz clock, first rising edge at 0.5 us
+  always #(HALF_PERIOD_NS) clk = ~clk;
+
+  // Integrate the well between events
+  always begin
+    real now_ns;
+    real current;
+    wait (ready);
+    #(step_ns);
+    now_ns = $realtime;
+    current = at_depth(leakage, depth) + load_a;
+    area += depth * step_ns * 1e-9;
+    depth -= current / at_depth(capacitance, depth) * step_ns * 1e-9;
+    if (depth < low_since_stop) low_since_stop = depth;
+    if (depth > high_since_stop) high_since_stop = depth;
+
+    // comparator with hysteresis at the well
+    if (decision && depth >= stop_level()) decision = 0;
+    else if (!decision && depth <= start_level()) decision = 1;
+
+    // delay to PUMP_REQ; a decision reversed within the delay is dropped
+    if (decision == pump_req) change_pending = 0;
+    else if (!change_pending) begin
+      change_pending = 1;
+      change_at_ns = now_ns + (decision ? delay_start_ns : delay_stop_ns);
+    end
+    if (change_pending && now_ns >= change_at_ns) begin
+      change_pending = 0;
+      pump_req = decision;
+      if (!pump_req) record_stop(now_ns);
+    end
+
+    if (wave != 0 && now_ns >= next_sample_ns) begin
+      $fdisplay(wave, "%.4f,%.6f,%0d,%0d", now_ns * 1e-3, depth, pump_req, boost);
+      next_sample_ns += decimate_ns;
+    end
+  end
+
+  // Clock gate: PUMP_REQ latched at either edge advances the pump by one phase
+  always @(clk) begin
+    if (ready && $realtime > 0 && pump_req) begin
+      real charge;
+      armed = 1;
+      charge = at_depth(charge_weak, depth);
+      if (boost) charge += at_depth(charge_strong, depth);
+      #(transfer_delay_ns);
+      depth += charge / at_depth(capacitance, depth);
+      if (depth > high_since_stop) high_since_stop = depth;
+      transfers++;
+    end
+  end
+
+  // Figures over whole limit cycles from the first stop with BOOST low
+  task automatic finish_run();
+    int last;
+    int cycles;
+    real window_ns;
+    real mean;
+    real low;
+    real high;
+    if (wave != 0) $fclose(wave);
+    $display("final_depth_v = %.6f", depth);
+    $display("transfers = %0d", transfers);
+    $display("stops = %0d", stop_time_ns.size());
+    if (first_stop_after_boost >= 0.0) $display("first_stop_v = %.6f", first_stop_after_boost);
+    if (first_regulated < 0 || stop_time_ns.size() - first_regulated < 2) begin
+      $display("model: fewer than two pump stops with BOOST low, no limit cycle to measure");
+      $finish;
+    end else begin
+      last = stop_time_ns.size() - 1;
+      if (cycles_wanted > 0 && first_regulated + cycles_wanted < last) last = first_regulated + cycles_wanted;
+      cycles = last - first_regulated;
+      window_ns = stop_time_ns[last] - stop_time_ns[first_regulated];
+      mean = (stop_area[last] - stop_area[first_regulated]) / (window_ns * 1e-9);
+      low = cycle_low[first_regulated + 1];
+      high = cycle_high[first_regulated + 1];
+      for (int i = first_regulated + 2; i <= last; i++) begin
+        if (cycle_low[i] < low) low = cycle_low[i];
+        if (cycle_high[i] > high) high = cycle_high[i];
+      end
+      $display("cycles = %0d", cycles);
+      $display("mean_depth_v = %.6f", mean);
+      $display("ripple_mv = %.4f", (high - low) * 1e3);
+      $display("period_us = %.4f", window_ns * 1e-3 / cycles);
+      $display("window_start_us = %.4f", stop_time_ns[first_regulated] * 1e-3);
+      $finish;
+    end
+  endtask
+
+endmodule

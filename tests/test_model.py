@@ -1,0 +1,199 @@
+"""Model parameter measurements and the model itself on synthetic parameters."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from wwb import extract, measure, model
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def comparator(rise=0.002, fall=-0.002, stop=1.2e-6, start=1.5e-6):
+    return extract.Comparator(trip_rise=rise, trip_fall=fall, delay_stop=stop, delay_start=start)
+
+
+# sense figures
+
+def test_sense_figures_of_a_straight_tap():
+    # tap = -0.5 * (depth - 0.6), and BOOST moves the line 55 mV shallow
+    low = (0.59, 0.61)
+    taps_low = (0.005, -0.005)
+    high = (0.53, 0.55)
+    taps_high = (-0.5 * (0.53 - 0.545), -0.5 * (0.55 - 0.545))
+    result = extract.sense_figures(low, taps_low, high, taps_high, 0.6,
+                                   comparator(rise=0.004, fall=0.0))
+    assert result.slope == pytest.approx(0.5)
+    assert result.boost_offset == pytest.approx(0.055, abs=1e-9)
+    # 4 mV of hysteresis at the tap is 8 mV at the well, not 4 or 16
+    assert result.hysteresis == pytest.approx(0.008)
+
+
+def test_sense_refuses_a_tap_that_rises_with_depth():
+    with pytest.raises(measure.MeasureError):
+        extract.sense_figures((0.59, 0.61), (-0.005, 0.005), (0.53, 0.55), (0.0, 0.0), 0.6,
+                              comparator(fall=0.0))
+
+
+def test_sense_refuses_boost_that_moves_the_trip_deep():
+    # the BOOST line crosses the trip deeper than the trip itself
+    with pytest.raises(measure.MeasureError):
+        extract.sense_figures((0.59, 0.61), (0.005, -0.005), (0.63, 0.65), (0.005, -0.005), 0.6,
+                              comparator(fall=0.0))
+
+
+def test_depth_at_either_order():
+    assert extract.depth_at((0.5, 0.7), (0.05, -0.05), 0.0) == pytest.approx(0.6)
+    assert extract.depth_at((0.7, 0.5), (-0.05, 0.05), 0.0) == pytest.approx(0.6)
+    with pytest.raises(measure.MeasureError):
+        extract.depth_at((0.5, 0.7), (0.01, 0.01), 0.0)
+
+
+# comparator
+
+def test_comparator_with_swapped_trips_fails():
+    extract.check_comparator(comparator())
+    with pytest.raises(measure.MeasureError):
+        extract.check_comparator(comparator(rise=-0.002, fall=0.002))
+
+
+def test_comparator_delay_out_of_range_fails():
+    with pytest.raises(measure.MeasureError):
+        extract.check_comparator(comparator(stop=-1e-7))
+    with pytest.raises(measure.MeasureError):
+        extract.check_comparator(comparator(start=50e-6))
+
+
+# pump
+
+def test_transfer_charge_per_transfer():
+    # 8 cycles of 16 transfers of 0.25 pC leave the source as -4 pC
+    charges = extract.transfer_charges([-4e-12, -2e-12], cycles=8)
+    assert charges[0] == pytest.approx(0.25e-12)
+    assert charges[1] == pytest.approx(0.125e-12)
+
+
+def test_transfer_charge_of_wrong_sign_fails():
+    with pytest.raises(measure.MeasureError):
+        extract.transfer_charges([4e-12, -2e-12], cycles=8)
+
+
+def test_transfer_charge_not_finite_fails():
+    with pytest.raises(measure.MeasureError):
+        extract.transfer_charges([float("nan")], cycles=8)
+
+
+# well
+
+def test_well_checks():
+    extract.check_well([100e-12, 90e-12], [1e-9, 2e-9])
+    with pytest.raises(measure.MeasureError):
+        extract.check_well([-100e-12, 90e-12], [1e-9, 2e-9])
+    with pytest.raises(measure.MeasureError):
+        extract.check_well([100e-12, 90e-12], [-1e-9, 2e-9])
+
+
+# model log and figures
+
+def test_parse_model_log():
+    text = "model: code 13\nmean_depth_v = 0.6012\n- model/wwb_model.sv:1: Verilog $finish\nstops = 4\n"
+    found = model.parse(text)
+    assert found == {"mean_depth_v": 0.6012, "stops": 4.0}
+
+
+def test_parse_garbled_figure_fails():
+    with pytest.raises(measure.MeasureError):
+        model.parse("mean_depth_v = 0.60x\n")
+
+
+def test_missing_figure_fails():
+    run = model.ModelRun(figures={"stops": 1.0}, log="")
+    with pytest.raises(measure.MeasureError):
+        run.figure("mean_depth_v")
+
+
+def test_error_in_both_orders():
+    assert model.error_mv(0.610, 0.600) == pytest.approx(10.0)
+    assert model.error_mv(0.600, 0.610) == pytest.approx(10.0)
+
+
+def test_nearest_code_in_both_orders():
+    assert model.nearest([0.55, 0.59, 0.62], 0.60) == 1
+    assert model.nearest([0.62, 0.59, 0.55], 0.60) == 1
+
+
+# the model on synthetic parameters
+
+def synthetic(tmp_path, charge=0.0, leakage=1e-9, trip=0.9, hysteresis=0.008, delay=1e-6):
+    """One-temperature parameter file with flat tables."""
+    lines = ["temps 1 test", "temp_0 27 test", "depths 2 test", "depth_0 0 test", "depth_1 1 test",
+             f"vref_13_0 0.6 test", f"trip_13_0 {trip} test", "boost_offset_0 0.05 test",
+             f"hysteresis_0 {hysteresis} test", f"delay_stop_0 {delay} test",
+             f"delay_start_0 {delay} test", "transfer_delay_0 5e-8 test"]
+    for k in range(2):
+        lines += [f"charge_weak_{k}_0 {charge} test", f"charge_strong_{k}_0 0 test",
+                  f"capacitance_{k}_0 1e-10 test", f"leakage_{k}_0 {leakage} test"]
+    path = tmp_path / "parameters.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def executable(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    folder = tmp_path_factory.mktemp("model")
+    print("test_model: building the model", flush=True)
+    result = subprocess.run(["verilator", "--binary", "--timing", "-O2", "-Wno-ZERODLY",
+                             "--top-module", "wwb_model", "--Mdir", str(folder / "obj"),
+                             "-o", "../wwb_model", str(ROOT / "model" / "wwb_model.sv")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "wwb_model"
+
+
+def test_model_relaxes_at_current_over_capacitance(executable, tmp_path):
+    # 1 nA on 100 pF for 1 ms is 10 mV; the trip lies far deeper, so the pump moves nothing
+    run = model.run(executable, synthetic(tmp_path), 13, 27, 0.5, duration_us=1000, cycles=0)
+    assert run.figure("final_depth_v") == pytest.approx(0.490, abs=1e-5)
+    run = model.run(executable, synthetic(tmp_path), 13, 27, 0.5, load=1e-9, duration_us=1000,
+                    cycles=0)
+    assert run.figure("final_depth_v") == pytest.approx(0.480, abs=1e-5)
+
+
+def test_model_transfers_move_n_charges(executable, tmp_path):
+    # no leakage: each of N transfers of 0.1 pC moves the 100 pF well by 1 mV
+    run = model.run(executable, synthetic(tmp_path, charge=1e-13, leakage=1e-30), 13, 27, 0.3,
+                    duration_us=100, cycles=0)
+    transfers = run.figure("transfers")
+    assert transfers == pytest.approx(199, abs=1)
+    assert run.figure("final_depth_v") == pytest.approx(0.3 + transfers * 1e-3, abs=1e-6)
+
+
+def test_model_limit_cycle_without_delay(executable, tmp_path):
+    # 1 mV transfers up to a 0.6 V stop, 10 mV of hysteresis, 10 nA on 100 pF: each cycle relaxes
+    # 10 mV and its last step's overshoot over about 110 us, so the mean is near 0.595 V
+    run = model.run(executable, synthetic(tmp_path, charge=1e-13, leakage=1e-8, trip=0.6,
+                                          hysteresis=0.010, delay=1e-9),
+                    13, 27, 0.58, duration_us=2000, cycles=5)
+    assert run.figure("mean_depth_v") == pytest.approx(0.5951, abs=0.0015)
+    assert run.figure("ripple_mv") == pytest.approx(11.0, abs=1.5)
+    assert 105 < run.figure("period_us") < 117
+
+
+def test_model_missing_parameter_fails(executable, tmp_path):
+    path = synthetic(tmp_path)
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("hysteresis")) + "\n")
+    with pytest.raises(measure.MeasureError):
+        model.run(executable, path, 13, 27, 0.5, duration_us=10)
+
+
+def test_model_garbled_parameter_fails(executable, tmp_path):
+    path = synthetic(tmp_path)
+    path.write_text(path.read_text().replace("hysteresis_0 0.008", "hysteresis_0 eight"))
+    with pytest.raises(measure.MeasureError):
+        model.run(executable, path, 13, 27, 0.5, duration_us=10)
