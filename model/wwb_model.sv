@@ -20,21 +20,21 @@ module wwb_model;
   real decimate_ns;
   int cycles_wanted;
 
-  // parameters at the run's temperature
+  // Parameters at the run's temperature, each from one block run of wwb/extract.py
   real params[string];
-  real vref;
-  real trip;
-  real boost_offset;
-  real hysteresis;
-  real delay_stop_ns;
-  real delay_start_ns;
-  real transfer_delay_ns;
+  real vref;                          // codetable: VREF at the code, operating points
+  real trip;                          // codetable: depth where the tap meets the falling trip
+  real boost_offset;                  // sense: tap with BOOST low and high
+  real hysteresis;                    // comparator static trips over the sense slope
+  real delay_stop_ns;                 // comparator: 4 mV/us falling tap ramp
+  real delay_start_ns;                // comparator: 0.25 mV/us rising tap ramp
+  real transfer_delay_ns;             // pump_weak: clock edge to weak plate edge
   int depth_count;
   real depth_grid[MAX_DEPTHS];
-  real charge_weak[MAX_DEPTHS];
-  real charge_strong[MAX_DEPTHS];
-  real capacitance[MAX_DEPTHS];
-  real leakage[MAX_DEPTHS];
+  real charge_weak[MAX_DEPTHS];       // pump_weak: charge per transfer, BOOST low
+  real charge_strong[MAX_DEPTHS];     // pump_boost less pump_weak
+  real capacitance[MAX_DEPTHS];       // well: small signal at 10 kHz
+  real leakage[MAX_DEPTHS];           // well: operating points
 
   // state
   bit clk = 0;
@@ -43,7 +43,6 @@ module wwb_model;
   bit decision;
   bit pump_req;
   bit boost;
-  bit armed;
   bit change_pending;
   real change_at_ns;
   int transfers;
@@ -52,13 +51,12 @@ module wwb_model;
   real area;
   real stop_time_ns[$];
   real stop_area[$];
-  real stop_depth[$];
   real cycle_low[$];
   real cycle_high[$];
   real low_since_stop;
   real high_since_stop;
   int first_regulated;
-  real first_stop_after_boost;
+  real boost_stop_depth;
   int wave;
   real next_sample_ns;
 
@@ -88,7 +86,7 @@ module wwb_model;
     return digit;
   endfunction
 
-  // Read every "name value source" line; a line that gives no value stops the run.
+  // Read every "name value" line; a line that gives no value stops the run.
   task automatic read_parameters();
     int fd;
     int fields;
@@ -166,31 +164,44 @@ module wwb_model;
     end
   endtask
 
-  // Depths at which the comparator stops and restarts the pump
+  // Sense: the comparator stops the pump at the trip, BOOST moves it shallow
   function automatic real stop_level();
     return boost ? trip - boost_offset : trip;
   endfunction
 
+  // Sense: the pump restarts one hysteresis shallower
   function automatic real start_level();
     return stop_level() - hysteresis;
   endfunction
 
+  // Well: dV/dt = -(I_leak(V, T) + I_load) / C(V, T)
+  function automatic real relaxation(real where);
+    return (at_depth(leakage, where) + load_a) / at_depth(capacitance, where);
+  endfunction
+
+  // Pump: dV = Q(V, T) / C(V, T) per transfer, the strong half only under BOOST
+  function automatic real transfer_step(real where);
+    real charge;
+    charge = at_depth(charge_weak, where);
+    if (boost) charge += at_depth(charge_strong, where);
+    return charge / at_depth(capacitance, where);
+  endfunction
+
   // Record a pump stop and the extremes of the cycle it closes
   task automatic record_stop(real now_ns);
+    if (boost) begin
+      boost_stop_depth = depth;
+      boost = 0;
+    end else if (first_regulated < 0) begin
+      first_regulated = stop_time_ns.size();
+      $display("first_stop_v = %.6f", depth);
+    end
     stop_time_ns.push_back(now_ns);
     stop_area.push_back(area);
-    stop_depth.push_back(depth);
     cycle_low.push_back(low_since_stop);
     cycle_high.push_back(high_since_stop);
     low_since_stop = depth;
     high_since_stop = depth;
-    if (boost) begin
-      first_stop_after_boost = depth;
-      boost = 0;
-    end else if (first_regulated < 0) begin
-      first_regulated = stop_time_ns.size() - 1;
-      if (first_stop_after_boost < 0.0) first_stop_after_boost = depth;
-    end
   endtask
 
   // Start the run
@@ -217,7 +228,7 @@ module wwb_model;
     low_since_stop = depth;
     high_since_stop = depth;
     first_regulated = -1;
-    first_stop_after_boost = -1.0;
+    boost_stop_depth = -1.0;
     wave = 0;
     if (wave_file != "") begin
       wave = $fopen(wave_file, "w");
@@ -225,8 +236,11 @@ module wwb_model;
       $fdisplay(wave, "time_us,depth_v,pump_req,boost");
     end
     next_sample_ns = 0.0;
-    $display("model: code %0d, %.1f C, trip %.4f V, VREF %.4f V, hysteresis %.2f mV, load %.3g A",
-             code, temp_c, trip, vref, hysteresis * 1e3, load_a);
+    $display("model: code %0d, %.1f C, load %.3g A", code, temp_c, load_a);
+    $display("vref_v = %.6f", vref);
+    $display("trip_v = %.6f", trip);
+    $display("hysteresis_mv = %.4f", hysteresis * 1e3);
+    $display("leakage_na = %.5f", at_depth(leakage, trip) * 1e9);
     ready = 1;
 
     #(duration_us * 1e3);
@@ -236,16 +250,14 @@ module wwb_model;
   // 1 MHz clock, first rising edge at 0.5 us
   always #(HALF_PERIOD_NS) clk = ~clk;
 
-  // Integrate the well between events
+  // Integrate the well between transfers
   always begin
     real now_ns;
-    real current;
     wait (ready);
     #(step_ns);
     now_ns = $realtime;
-    current = at_depth(leakage, depth) + load_a;
     area += depth * step_ns * 1e-9;
-    depth -= current / at_depth(capacitance, depth) * step_ns * 1e-9;
+    depth -= relaxation(depth) * step_ns * 1e-9;
     if (depth < low_since_stop) low_since_stop = depth;
     if (depth > high_since_stop) high_since_stop = depth;
 
@@ -253,7 +265,8 @@ module wwb_model;
     if (decision && depth >= stop_level()) decision = 0;
     else if (!decision && depth <= start_level()) decision = 1;
 
-    // delay to PUMP_REQ; a decision reversed within the delay is dropped
+    // Pass the decision to PUMP_REQ after the comparator delay. A decision reversed
+    // within the delay is dropped, as the comparator's output never gets there.
     if (decision == pump_req) change_pending = 0;
     else if (!change_pending) begin
       change_pending = 1;
@@ -271,15 +284,13 @@ module wwb_model;
     end
   end
 
-  // Clock gate: PUMP_REQ latched at either edge advances the pump by one phase
+  // Clock gate: PUMP_REQ latched at either edge advances the pump by one transfer
   always @(clk) begin
     if (ready && $realtime > 0 && pump_req) begin
-      real charge;
-      armed = 1;
-      charge = at_depth(charge_weak, depth);
-      if (boost) charge += at_depth(charge_strong, depth);
+      real step;
+      step = transfer_step(depth);
       #(transfer_delay_ns);
-      depth += charge / at_depth(capacitance, depth);
+      depth += step;
       if (depth > high_since_stop) high_since_stop = depth;
       transfers++;
     end
@@ -297,7 +308,7 @@ module wwb_model;
     $display("final_depth_v = %.6f", depth);
     $display("transfers = %0d", transfers);
     $display("stops = %0d", stop_time_ns.size());
-    if (first_stop_after_boost >= 0.0) $display("first_stop_v = %.6f", first_stop_after_boost);
+    if (boost_stop_depth >= 0.0) $display("boost_stop_v = %.6f", boost_stop_depth);
     if (first_regulated < 0 || stop_time_ns.size() - first_regulated < 2) begin
       $display("model: fewer than two pump stops with BOOST low, no limit cycle to measure");
       $finish;

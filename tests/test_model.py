@@ -197,3 +197,44 @@ def test_model_garbled_parameter_fails(executable, tmp_path):
     path.write_text(path.read_text().replace("hysteresis_0 0.008", "hysteresis_0 eight"))
     with pytest.raises(measure.MeasureError):
         model.run(executable, path, 13, 27, 0.5, duration_us=10)
+
+
+# the model on the fixed case in tests/cases
+
+CASE = CASES / "model_synthetic.txt"
+
+
+def test_case_interpolates_between_temperatures(executable):
+    # trip 0.59 V at 0 C and 0.61 V at 70 C; leakage 10 and 40 nA on a log scale gives 20 nA
+    run = model.run(executable, CASE, 13, 35, 0.5, duration_us=10)
+    assert run.figure("trip_v") == pytest.approx(0.600, abs=1e-6)
+    assert run.figure("vref_v") == pytest.approx(0.590, abs=1e-6)
+    assert run.figure("leakage_na") == pytest.approx(20.0, rel=1e-4)
+
+
+def test_case_mean_lies_between_start_and_stop(executable):
+    # 1 mV transfers, 10 mV hysteresis, no delay: the well spends every cycle between the
+    # restart level and one transfer past the stop level
+    run = model.run(executable, CASE, 13, 35, 0.58, duration_us=3000, cycles=0)
+    mean = run.figure("mean_depth_v")
+    print(f"test_model: mean {mean:.4f} V over {run.figure('cycles'):.0f} cycles", flush=True)
+    assert run.figure("cycles") >= 10
+    assert 0.600 - 0.010 < mean < 0.600 + 0.001
+    assert run.figure("ripple_mv") == pytest.approx(11.0, abs=1.5)
+
+
+def test_case_boost_stops_shallow_then_weak_half_regulates(executable):
+    # BOOST adds 4 mV to each 1 mV transfer and moves the stop 50 mV shallow
+    run = model.run(executable, CASE, 13, 35, 0.30, boost=True, duration_us=1000, cycles=0)
+    assert 0.550 <= run.figure("boost_stop_v") < 0.550 + 0.0051
+    assert 0.600 <= run.figure("first_stop_v") < 0.600 + 0.0011
+
+
+def test_case_without_a_parameter_line_stops(executable, tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text("\n".join(line for line in CASE.read_text().splitlines()
+                              if not line.startswith("delay_start_1")) + "\n")
+    result = subprocess.run([str(executable), f"+params={path}", "+code=13", "+temp=35",
+                             "+duration=10"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "delay_start_1" in result.stdout + result.stderr

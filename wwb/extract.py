@@ -31,8 +31,9 @@ PUMP_CYCLES = 8
 SLOPE_SPAN = 0.01
 BOOST_GUESS = 0.06
 
-# well runs: small-signal frequency for the capacitance
+# well runs: small-signal frequency for the capacitance, lowest leakage accepted
 AC_FREQUENCY = 1e4
+LEAKAGE_FLOOR = -0.1e-9
 
 
 def run(setup, name, text):
@@ -93,22 +94,33 @@ def tap_source(points):
     return " ".join(f"{time:.4e} {level:.5f}" for time, level in points)
 
 
+FAST_RAMP = [(0, 0.025), (5e-6, 0.025), (55e-6, -0.025), (60e-6, -0.025), (110e-6, 0.025)]
+
+COMPARATOR_ON_TAP = [
+    f"VTAP tap_src 0 pwl({tap_source(FAST_RAMP)})",
+    "RTAP tap_src tap 100k",
+    "XCU tap 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
+    "XCD tap 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2",
+    "CWVTAP tap 0 2f",
+    "XCOMP tap ibn req vdd 0 wwb_comp",
+    "XGATE 0 0 0 req step gate_boost gate_run vdd 0 wwb_clkgate",
+    "CWREQ req 0 5f",
+]
+
+
 def comparator_body(vdd):
     """Reference for the bias, and the comparator on its tap through 100 kOhm and the divider's capacitors."""
     lines = ["VDD vdd 0 {vdd}"]
     lines += fixture.trim_drivers(BIAS_CODE)
-    fast = [(0, 0.025), (5e-6, 0.025), (55e-6, -0.025), (60e-6, -0.025), (110e-6, 0.025)]
-    lines += [
-        "XREF vdd 0 t4 t3 t2 t1 t0 vref ibn ref_ok wwb_ref",
-        f"VTAP tap_src 0 pwl({tap_source(fast)})",
-        "RTAP tap_src tap 100k",
-        "XCU tap 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
-        "XCD tap 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2",
-        "CWVTAP tap 0 2f",
-        "XCOMP tap ibn req vdd 0 wwb_comp",
-        "XGATE 0 0 0 req step boost run vdd 0 wwb_clkgate",
-        "CWREQ req 0 5f",
-        ".control",
+    lines += ["XREF vdd 0 t4 t3 t2 t1 t0 vref ibn ref_ok wwb_ref"]
+    lines += COMPARATOR_ON_TAP
+    lines += [".control"] + comparator_steps(vdd) + [".endc"]
+    return "\n".join(lines)
+
+
+def comparator_steps(vdd, delays=True):
+    """Control lines for the trips on fast and slow tap ramps, then the delays."""
+    lines = [
         "save v(tap) v(req)",
         f"let half = {0.5 * vdd:.4f}",
     ]
@@ -145,6 +157,9 @@ def comparator_body(vdd):
         'set static_rise = "$&static_rise"',
     ]
 
+    if not delays:
+        return lines
+
     # delays from the static trip on ramps at the loop's own rates
     fall_time = 2 * SLOW_SPAN / STOP_RATE
     rise_time = 2 * SLOW_SPAN / START_RATE
@@ -166,9 +181,8 @@ def comparator_body(vdd):
         "let delay_start = t_rise - t_cross_rise",
         'echo "delay_stop_s = $&delay_stop"',
         'echo "delay_start_s = $&delay_start"',
-        ".endc",
     ]
-    return "\n".join(lines)
+    return lines
 
 
 def comparator(setup, temp=None, tag=""):
@@ -337,22 +351,22 @@ def pump(setup, temp=None, tag=""):
 
 
 def well_body(vdd, code, depths):
-    """Every block on the well, the pump idle, and the well lump; the well held by a source."""
+    """Sense stack, comparator, clamp and the well lump; the well held by a source.
+
+    The idle pump is left out: its cross-coupled flying nodes have no defined operating
+    point, and an op lands on a state that draws up to 10 nA from the well at one depth
+    and not at its neighbours. Its charge per transfer comes from the pump runs.
+    """
     lines = ["VDD vdd 0 {vdd}"]
     lines += fixture.trim_drivers(code)
-    lines += ["VST st0 0 {vdd}"]
-    lines += fixture.inverter("ST", "step", "st0")
     lines += ["VBST bst0 0 {vdd}"]
     lines += fixture.inverter("BS", "boost", "bst0")
     lines += ["VRUN run0 0 0"]
     lines += fixture.inverter("RU", "run", "run0")
     lines += [
-        ".include $ROOT/cells/wwb_pump.sp",
         "XREF vdd 0 t4 t3 t2 t1 t0 vref ibn ref_ok wwb_ref",
         "XSENSE vref vtap vwell boost run vdd 0 wwb_sense",
         "XCOMP vtap ibn req vdd 0 wwb_comp",
-        "XNONOV step boost ph1w ph2w ph1s ph2s vdd 0 wwb_nonov",
-        "XPUMP ph1w ph2w ph1s ph2s vwell 0 wwb_pump",
         "XCLAMP run run vwell vdd 0 wwb_clamp",
         "CWWELL vwell 0 20f",
         fixture.WELL_LUMP,
@@ -396,9 +410,15 @@ def check_well(capacitance, leakage):
     if not all(10e-12 < value < 1e-9 for value in capacitance):
         raise measure.MeasureError("well capacitance outside 10 pF to 1 nF: "
                                    + " ".join(f"{value:.3g}" for value in capacitance))
-    if not all(0 < value < 1e-6 for value in leakage):
-        raise measure.MeasureError("well leakage outside 0 to 1 uA: "
+    # At ss and 0 C some tens of pA flow into the well at its shallow end, so a small
+    # negative leakage is allowed there.
+    if not all(LEAKAGE_FLOOR < value < 1e-6 for value in leakage):
+        raise measure.MeasureError("well leakage outside -0.1 nA to 1 uA: "
                                    + " ".join(f"{value:.3g}" for value in leakage))
+
+
+SOURCE_ORDER = ("vref", "trip", "boost_offset", "hysteresis", "delay_stop", "delay_start",
+                "transfer_delay", "charge_weak", "charge_strong", "capacitance", "leakage")
 
 
 def extract(setup, temp=None, workers=2):
@@ -410,63 +430,58 @@ def extract(setup, temp=None, workers=2):
     tag = "" if temp is None else f"_{temp:g}c"
 
     def front():
-        comparator_name, comparator_result = comparator(setup, temp, tag)
-        table_folder, trips, vref = codetable.search(setup, comparator_result.trip_fall, temp, tag)
+        _, comparator_result = comparator(setup, temp, tag)
+        _, trips, vref = codetable.search(setup, comparator_result.trip_fall, temp, tag)
         code = min(range(len(trips)), key=lambda c: abs(trips[c] - 0.60))
-        sense_name, sense_result = sense(setup, code, trips[code], comparator_result, temp, tag)
-        return comparator_name, comparator_result, table_folder.name, trips, vref, sense_name, sense_result, code
+        _, sense_result = sense(setup, code, trips[code], comparator_result, temp, tag)
+        return comparator_result, trips, vref, sense_result, code
 
     def back():
-        pump_names, pump_result = pump(setup, temp, tag)
-        well_name, well_result = well(setup, BIAS_CODE, temp, tag)
-        return pump_names, pump_result, well_name, well_result
+        _, pump_result = pump(setup, temp, tag)
+        _, well_result = well(setup, BIAS_CODE, temp, tag)
+        return pump_result, well_result
 
-    (comparator_name, comparator_result, table_name, trips, vref, sense_name, sense_result,
-     code), (pump_names, pump_result, well_name, well_result) = spice.parallel(
-        [(front, ()), (back, ())], workers)
+    (comparator_result, trips, vref, sense_result, code), (pump_result, well_result) = \
+        spice.parallel([(front, ()), (back, ())], workers)
     sources = {
-        "vref": f"{table_name} (reference, sense stack and comparator bias, operating points)",
-        "trip": f"{table_name} (well depth where the tap meets the static falling trip)",
-        "boost_offset": f"{sense_name} (tap at code {code}, BOOST low and high)",
-        "hysteresis": f"{comparator_name} and {sense_name} (static trips over the tap slope)",
-        "delay_stop": f"{comparator_name} (4 mV/us falling tap ramp)",
-        "delay_start": f"{comparator_name} (0.25 mV/us rising tap ramp)",
-        "transfer_delay": f"{pump_names[0]} (clock edge to weak plate edge)",
-        "charge_weak": f"{pump_names[0]} (clock gate, non-overlap generator and pump, BOOST low)",
-        "charge_strong": f"{pump_names[1]} less {pump_names[0]} (BOOST high)",
-        "capacitance": f"{well_name} (small-signal at {AC_FREQUENCY:g} Hz)",
-        "leakage": f"{well_name} (operating points)",
+        "vref": "codetable (reference, sense stack and comparator bias, last round of operating points)",
+        "trip": "codetable (well depth where the tap meets the comparator's static falling trip)",
+        "boost_offset": f"sense (tap at code {code}, BOOST low and high)",
+        "hysteresis": "comparator and sense (static trips over the tap slope)",
+        "delay_stop": "comparator (4 mV/us falling tap ramp)",
+        "delay_start": "comparator (0.25 mV/us rising tap ramp)",
+        "transfer_delay": "pump_weak (clock edge to weak plate edge)",
+        "charge_weak": "pump_weak (clock gate, non-overlap generator and pump, BOOST low)",
+        "charge_strong": "pump_boost less pump_weak (BOOST high)",
+        "capacitance": f"well (small signal at {AC_FREQUENCY:g} Hz)",
+        "leakage": "well (operating points, pump left out)",
     }
     return Parameters(temp=setup.temp if temp is None else temp, vref=vref, trips=trips,
                       comparator=comparator_result, sense=sense_result, pump=pump_result,
                       well=well_result, sources=sources)
 
 
-def lines(parameter_sets, corner):
-    """Parameter file text: one 'name value source' line for each parameter, by temperature index."""
+def lines(parameter_sets, corner, origin="schematic block runs, pump core extracted"):
+    """Parameter file text: one source line for each parameter, then its values by temperature index."""
     ordered = sorted(parameter_sets, key=lambda p: p.temp)
-    text = [f"# model parameters at {corner}, from schematic block runs (pump core extracted)",
-            f"temps {len(ordered)} runs",
-            f"depths {len(DEPTHS)} grid"]
-    text += [f"depth_{k} {depth:.4f} grid" for k, depth in enumerate(DEPTHS)]
+    sources = ordered[0].sources
+    text = [f"# model parameters at {corner}, from {origin}"]
+    text += [f"# source {name}: {sources[name]}" for name in SOURCE_ORDER]
+    text += [f"temps {len(ordered)}", f"depths {len(DEPTHS)}"]
+    text += [f"depth_{k} {depth:.4f}" for k, depth in enumerate(DEPTHS)]
     for index, p in enumerate(ordered):
-        s = p.sources
-        text.append(f"temp_{index} {p.temp:g} corner")
+        text.append(f"temp_{index} {p.temp:g}")
         for code, (vref, trip) in enumerate(zip(p.vref, p.trips)):
-            text.append(f"vref_{code}_{index} {vref:.6f} {clean(s['vref'])}")
-            text.append(f"trip_{code}_{index} {trip:.6f} {clean(s['trip'])}")
-        text.append(f"boost_offset_{index} {p.sense.boost_offset:.6f} {clean(s['boost_offset'])}")
-        text.append(f"hysteresis_{index} {p.sense.hysteresis:.6f} {clean(s['hysteresis'])}")
-        text.append(f"delay_stop_{index} {p.comparator.delay_stop:.4e} {clean(s['delay_stop'])}")
-        text.append(f"delay_start_{index} {p.comparator.delay_start:.4e} {clean(s['delay_start'])}")
-        text.append(f"transfer_delay_{index} {p.pump.transfer_delay:.4e} {clean(s['transfer_delay'])}")
+            text.append(f"vref_{code}_{index} {vref:.6f}")
+            text.append(f"trip_{code}_{index} {trip:.6f}")
+        text.append(f"boost_offset_{index} {p.sense.boost_offset:.6f}")
+        text.append(f"hysteresis_{index} {p.sense.hysteresis:.6f}")
+        text.append(f"delay_stop_{index} {p.comparator.delay_stop:.4e}")
+        text.append(f"delay_start_{index} {p.comparator.delay_start:.4e}")
+        text.append(f"transfer_delay_{index} {p.pump.transfer_delay:.4e}")
         for k in range(len(DEPTHS)):
-            text.append(f"charge_weak_{k}_{index} {p.pump.weak[k]:.5e} {clean(s['charge_weak'])}")
-            text.append(f"charge_strong_{k}_{index} {p.pump.strong[k]:.5e} {clean(s['charge_strong'])}")
-            text.append(f"capacitance_{k}_{index} {p.well.capacitance[k]:.5e} {clean(s['capacitance'])}")
-            text.append(f"leakage_{k}_{index} {p.well.leakage[k]:.5e} {clean(s['leakage'])}")
+            text.append(f"charge_weak_{k}_{index} {p.pump.weak[k]:.5e}")
+            text.append(f"charge_strong_{k}_{index} {p.pump.strong[k]:.5e}")
+            text.append(f"capacitance_{k}_{index} {p.well.capacitance[k]:.5e}")
+            text.append(f"leakage_{k}_{index} {p.well.leakage[k]:.5e}")
     return "\n".join(text) + "\n"
-
-
-def clean(source):
-    return source.replace(" ", "_")
