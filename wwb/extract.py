@@ -9,8 +9,9 @@ from wwb import codetable, fixture, measure, spice
 # code that biases the comparator in its own runs
 BIAS_CODE = 13
 
-# well depths of the pump and well tables
-DEPTHS = (0.30, 0.45, 0.55, 0.60, 0.65, 0.75, 0.90)
+# Well depths of the pump and well tables. The pump run with BOOST high at 0.55 V and ff
+# stops on a time step too small near the first strong transfer, so the grid uses 0.50 V.
+DEPTHS = (0.30, 0.45, 0.50, 0.60, 0.65, 0.75, 0.90)
 
 # comparator runs: tap ramps at 1 mV/us, then 0.2 mV/us around each trip
 FAST_RATE = 1e3
