@@ -8,7 +8,8 @@ CONFIG := signoff/wetwell.toml
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen layout model picture sim test pytest signoff pending ramps crossings clean
+.PHONY: all gen layout model picture sim test pytest signoff pending ramps crossings clean \
+	records records-params records-trimtemp records-ripple records-limit-cycle records-mismatch
 
 all: gen layout model
 
@@ -87,6 +88,35 @@ crossings: gen layout
 	      grep -h "^row \|^$$bench $$corner" build/crossings/$$corner-$$bench.txt || true; \
 	    done ) & \
 	done; wait
+
+# long records of the model, outside CI: parameters at 0, 27 and 70 C for each corner, one corner at a time
+RECORD_CORNERS := tt ss ff
+RECORD_PARAMS := $(RECORD_CORNERS:%=build/records/params-%.txt)
+RECORD_SOURCES := benches/records.toml wwb/extract.py wwb/codetable.py wwb/fixture.py $(wildcard cells/*.sp) build/layout/wwb_pump.gds
+
+build/records/params-%.txt: $(RECORD_SOURCES)
+	@mkdir -p build/records
+	@echo "records: parameters at $* started"
+	$(SIGNOFF) sim benches/records.toml model_params --corner $* --out build/records/params-$* > build/records/params-$*.log 2>&1
+	cp build/records/params-$*/spec/model_params/$*/model_parameters.txt $@
+
+records-params: $(RECORD_PARAMS)
+
+records-trimtemp: model $(RECORD_PARAMS)
+	$(PYTHON) -m wwb.records write trimtemp --target $@ $(foreach c,$(RECORD_CORNERS),--params $(c)=build/records/params-$(c).txt)
+
+records-ripple: model $(RECORD_PARAMS)
+	$(PYTHON) -m wwb.records write ripple --target $@ $(foreach c,$(RECORD_CORNERS),--params $(c)=build/records/params-$(c).txt)
+
+records-limit-cycle: model build/records/params-ss.txt
+	$(PYTHON) -m wwb.records write limit_cycle --target $@ --params ss=build/records/params-ss.txt
+
+# 30 samples, two at a time, each on one ngspice thread
+records-mismatch: model build/records/params-tt.txt
+	$(SIGNOFF) sim benches/records.toml model_mismatch --corner tt --samples 30 -j 2 --out build/records/mismatch > build/records/mismatch.log 2>&1
+	$(PYTHON) -m wwb.records write mismatch --target $@ --runs build/records/mismatch/spec
+
+records: records-trimtemp records-ripple records-limit-cycle records-mismatch
 
 pytest:
 	$(PYTHON) -m pytest -q tests

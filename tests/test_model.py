@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from wwb import extract, measure, model
+from wwb import extract, measure, model, records
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -238,3 +238,35 @@ def test_case_without_a_parameter_line_stops(executable, tmp_path):
                              "+duration=10"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "delay_start_1" in result.stdout + result.stderr
+
+
+# parameter files of the records
+
+def test_record_parameter_file_trips_by_temperature():
+    parameters = records.ParameterFile(CASE)
+    assert parameters.trips(0.0) == {13: pytest.approx(0.59)}
+    assert parameters.trips(70.0) == {13: pytest.approx(0.61)}
+    with pytest.raises(measure.MeasureError):
+        parameters.trips(27.0)
+
+
+def test_record_parameter_file_garbled_line_fails(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text(CASE.read_text().replace("trip_13_1 0.61", "trip_13_1"))
+    with pytest.raises(measure.MeasureError):
+        records.ParameterFile(path)
+
+
+def test_record_nearest_code_in_both_orders():
+    assert records.nearest_code({12: 0.585, 13: 0.598, 14: 0.613}) == 13
+    assert records.nearest_code({12: 0.613, 13: 0.598, 14: 0.585}) == 13
+
+
+def test_record_covers_only_the_block_run_range(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text("# missing 90 C: no pump transfer\n" + CASE.read_text())
+    parameters = records.ParameterFile(path)
+    assert records.covered(parameters, range(-10, 100, 10)) == [0, 10, 20, 30, 40, 50, 60, 70]
+    assert parameters.missing() == ["missing 90 C: no pump transfer"]
+    assert "tt missing 90 C" in records.gaps({"tt": path})
+    assert records.gaps({"tt": CASE}) == ""

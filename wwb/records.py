@@ -1,134 +1,292 @@
 """Long records of the real-number model, outside CI."""
 
 import argparse
+import os
+import re
 import sys
 from pathlib import Path
 
-from wwb import extract, measure, model, spice
+from wwb import extract, measure, model, sample, spice
 
 TARGET = 0.60
 TRIM_TEMP = 27.0
+NOMINAL_CODE = 13
 BLOCK_TEMPS = (0.0, 27.0, 70.0)
 SWEEP_TEMPS = tuple(range(0, 75, 5))
 CORNER_TEMPS = {"tt": 27.0, "ss": 0.0, "ff": 70.0}
 LOAD = 50e-9
 RIPPLE_MS = 10.0
-LIMIT_CYCLE_MS = 30.0
+LONGER = 10
+LIMIT_CYCLE_MS = 200.0
+START_SHALLOW = 0.02
+MISMATCH_START = 0.50
 
-# Unloaded runs at the cold corner need milliseconds for one limit cycle.
-UNLOADED_US = 30000.0
+# An unloaded well at 0 C relaxes a few millivolts in milliseconds, so unloaded runs last
+# long enough for several limit cycles there.
+UNLOADED_US = 100000.0
+LOADED_US = 2000.0
+
+# nominal tt parameters that every mismatch sample starts from
+NOMINAL_PARAMETERS = Path("build/records/params-tt.txt")
 
 RIPPLE_COLUMNS = "corner,load_na,duration_ms,mean_depth_v,ripple_mv,period_us"
+MISMATCH_COLUMNS = ("sample,seed,first_stop_v,regulated_mean_v,trimmed_code,error_0c_mv,"
+                    "error_27c_mv,error_70c_mv")
 
 
-def extract_main():
-    """Command bench: parameters at 0, 27 and 70 C at the corner signoff gives."""
-    try:
-        setup = spice.Setup.from_environment()
-        sets = []
-        for temp in BLOCK_TEMPS:
-            spice.note(f"extracting at {temp:g} C")
-            sets.append(extract.extract(setup, temp=temp))
-        path = setup.folder / "model_parameters.txt"
-        path.write_text(extract.lines(sets, setup.corner))
-        spice.note(f"parameters in {path}")
-        for parameters in sets:
-            code = model.nearest(parameters.trips, TARGET)
-            spice.print_figure(f"trip_code{code}_{parameters.temp:g}c_v", parameters.trips[code])
-    except (spice.SpiceError, measure.MeasureError) as error:
-        return spice.fail(error)
-    return 0
+class ParameterFile:
+    """Values of a parameter file by name, in their order, with its comment lines."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.comments = []
+        self.values = {}
+        for line in self.path.read_text().splitlines():
+            if line.startswith("#") or not line.strip():
+                self.comments.append(line)
+                continue
+            fields = line.split()
+            try:
+                self.values[fields[0]] = float(fields[1])
+            except (IndexError, ValueError) as error:
+                raise measure.MeasureError(f"unreadable line in {path}: {line}") from error
+
+    def value(self, name):
+        if name not in self.values:
+            raise measure.MeasureError(f"{self.path} has no {name}")
+        return self.values[name]
+
+    def temp_index(self, temp):
+        for index in range(int(self.value("temps"))):
+            if self.value(f"temp_{index}") == temp:
+                return index
+        raise measure.MeasureError(f"{self.path} holds no block runs at {temp:g} C")
+
+    def temps(self):
+        return [self.value(f"temp_{index}") for index in range(int(self.value("temps")))]
+
+    def missing(self):
+        """Comment lines naming the temperatures whose block runs failed."""
+        return [line[2:] for line in self.comments if line.startswith("# missing ")]
+
+    def trips(self, temp):
+        """Trip depth of every code in the file at a block-run temperature."""
+        index = self.temp_index(temp)
+        found = {}
+        for name, value in self.values.items():
+            match = re.fullmatch(rf"trip_(\d+)_{index}", name)
+            if match:
+                found[int(match.group(1))] = value
+        if not found:
+            raise measure.MeasureError(f"{self.path} holds no trip levels")
+        return found
+
+    def write(self, path, comments):
+        lines = comments + [f"{name} {value:.6g}" for name, value in self.values.items()]
+        Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_codes(path):
-    """Number of codes in a parameter file."""
-    codes = set()
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("trip_"):
-            codes.add(int(line.split()[0].split("_")[1]))
-    if not codes:
-        raise measure.MeasureError(f"{path} holds no trip levels")
-    return sorted(codes)
+def nearest_code(trips, target=TARGET):
+    return min(trips, key=lambda code: abs(trips[code] - target))
 
 
-def regulated(executable, parameters, code, temp, load=0.0, duration_us=UNLOADED_US, cycles=0,
-              trip=None):
+def regulated(executable, path, code, temp, trip, load=0.0, duration_us=UNLOADED_US, cycles=0):
     """Model mean over every whole limit cycle from the first stop with BOOST low."""
-    start = (trip if trip is not None else TARGET) - 0.02
-    return model.run(executable, parameters, code, temp, start, load=load,
+    return model.run(executable, path, code, temp, trip - START_SHALLOW, load=load,
                      duration_us=duration_us, cycles=cycles)
 
 
-def trips_at(parameters, temp):
-    """Trip depth of every code at a block-run temperature, from the parameter file."""
-    text = Path(parameters).read_text().splitlines()
-    values = dict(line.split()[:2] for line in text if line and not line.startswith("#"))
-    count = int(float(values["temps"]))
-    index = next(i for i in range(count) if float(values[f"temp_{i}"]) == temp)
-    codes = read_codes(parameters)
-    return [float(values[f"trip_{code}_{index}"]) for code in codes]
-
-
-def trimmed_code(executable, parameters, temp=TRIM_TEMP):
+def trimmed_code(executable, path, trips):
     """Code whose model mean at the trim temperature lies nearest the target."""
-    trips = trips_at(parameters, temp)
-    first = model.nearest(trips, TARGET)
-    candidates = [code for code in range(first - 2, first + 3) if 0 <= code < len(trips)]
+    first = nearest_code(trips)
     means = {}
-    for code in candidates:
-        run = regulated(executable, parameters, code, temp, trip=trips[code])
-        means[code] = run.figure("mean_depth_v")
-        print(f"records: code {code} at {temp:g} C regulates at {means[code]:.4f} V", flush=True)
-    codes = sorted(means)
-    return codes[model.nearest([means[c] for c in codes], TARGET)]
+    for code in range(first - 2, first + 3):
+        if code not in trips:
+            continue
+        means[code] = regulated(executable, path, code, TRIM_TEMP, trips[code]).figure("mean_depth_v")
+        print(f"records: code {code} at {TRIM_TEMP:g} C regulates at {means[code]:.4f} V", flush=True)
+    return min(means, key=lambda code: abs(means[code] - TARGET))
 
 
-def header(target, corners):
-    return (f"# generated by make {target} (wwb/records.py); figures from the model, parameters "
-            f"from schematic block runs at {corners}")
+def header(target, text):
+    return f"# generated by make {target} (wwb/records.py); figures from the model, {text}"
 
+
+PARAMETER_ORIGIN = ("parameters from schematic block runs with the pump core extracted at 0, 27 and "
+                    "70 C (signoff sim benches/records.toml model_params --corner CORNER)")
+
+
+# model runs
 
 def trimtemp(executable, files):
     rows = ["corner,code,temp_c,depth_v,error_mv"]
-    for corner, parameters in files.items():
-        code = trimmed_code(executable, parameters)
-        trips = trips_at(parameters, TRIM_TEMP)
-        for temp in SWEEP_TEMPS:
-            depth = regulated(executable, parameters, code, temp, trip=trips[code]).figure("mean_depth_v")
+    for corner, path in files.items():
+        trips = ParameterFile(path).trips(TRIM_TEMP)
+        code = trimmed_code(executable, path, trips)
+        parameters = ParameterFile(path)
+        shallowest = min(parameters.trips(temp)[code] for temp in parameters.temps())
+        for temp in covered(parameters, SWEEP_TEMPS):
+            depth = regulated(executable, path, code, temp, shallowest).figure("mean_depth_v")
             rows.append(f"{corner},{code},{temp},{depth:.5f},{abs(depth - TARGET) * 1e3:.2f}")
             print(f"records: {corner} code {code} at {temp} C: {depth:.4f} V", flush=True)
-    return rows
+    return rows, (f"code trimmed at {TRIM_TEMP:g} C on the model for each corner, unloaded well, mean "
+                  f"over every whole limit cycle of a {UNLOADED_US / 1e3:g} ms run")
+
+
+def covered(parameters, temps):
+    """Temperatures within the block runs' range; the model never extrapolates."""
+    low, high = min(parameters.temps()), max(parameters.temps())
+    return [temp for temp in temps if low <= temp <= high]
+
+
+def gaps(files):
+    """Header text naming what each parameter file misses."""
+    notes = [f"{corner} {', '.join(ParameterFile(path).missing())}"
+             for corner, path in files.items() if ParameterFile(path).missing()]
+    return f"; not recorded: {'; '.join(notes)}" if notes else ""
 
 
 def ripple(executable, files):
     rows = [RIPPLE_COLUMNS]
-    for corner, parameters in files.items():
+    for corner, path in files.items():
         temp = CORNER_TEMPS[corner]
-        trips = trips_at(parameters, temp)
-        code = model.nearest(trips, TARGET)
+        trips = ParameterFile(path).trips(TRIM_TEMP)
+        code = nearest_code(trips)
         for load in (LOAD, 0.0):
-            run = regulated(executable, parameters, code, temp, load=load,
-                            duration_us=RIPPLE_MS * 1e3, trip=trips[code])
-            rows.append(ripple_row(corner, load, RIPPLE_MS, run))
+            duration, run = record_run(executable, path, code, temp, trips[code], load)
+            rows.append(ripple_row(corner, load, duration, run))
             print(f"records: {rows[-1]}", flush=True)
-    return rows
+    return rows, ("each corner at its own temperature and at the code whose 27 C trip lies nearest "
+                  f"0.60 V, every whole limit cycle of the record; a record of {RIPPLE_MS:g} ms that "
+                  f"holds no whole cycle is run for {RIPPLE_MS * LONGER:g} ms")
+
+
+def record_run(executable, path, code, temp, trip, load):
+    """Run of the ripple record's length, or a longer one where it holds no whole cycle."""
+    for duration in (RIPPLE_MS, RIPPLE_MS * LONGER):
+        run = regulated(executable, path, code, temp, trip, load=load, duration_us=duration * 1e3)
+        if "mean_depth_v" in run.figures:
+            return duration, run
+        print(f"records: no whole limit cycle in {duration:g} ms at {temp:g} C", flush=True)
+    raise measure.MeasureError(f"no whole limit cycle in {duration:g} ms at {temp:g} C")
 
 
 def limit_cycle(executable, files):
     rows = [RIPPLE_COLUMNS]
-    parameters = files["ss"]
-    trips = trips_at(parameters, 0.0)
-    code = model.nearest(trips, TARGET)
-    run = regulated(executable, parameters, code, 0.0, duration_us=LIMIT_CYCLE_MS * 1e3,
-                    trip=trips[code])
+    path = files["ss"]
+    trips = ParameterFile(path).trips(TRIM_TEMP)
+    code = nearest_code(trips)
+    run = regulated(executable, path, code, 0.0, trips[code], duration_us=LIMIT_CYCLE_MS * 1e3)
     rows.append(ripple_row("ss", 0.0, LIMIT_CYCLE_MS, run))
     print(f"records: {rows[-1]}", flush=True)
-    return rows
+    return rows, (f"ss at 0 C without added load, code {code} (27 C trip nearest 0.60 V), every "
+                  "whole limit cycle of the record")
 
 
 def ripple_row(corner, load, duration_ms, run):
     return (f"{corner},{load * 1e9:g},{duration_ms:g},{run.figure('mean_depth_v'):.5f},"
             f"{run.figure('ripple_mv'):.3f},{run.figure('period_us'):.2f}")
+
+
+def mismatch(folder):
+    """Rows of every sample run of the mismatch bench, in sample order."""
+    rows = []
+    for path in folder.glob("**/mismatch_row.csv"):
+        rows.append(path.read_text().strip())
+    if not rows:
+        raise measure.MeasureError(f"no sample rows under {folder}")
+    rows.sort(key=lambda row: int(row.split(",")[0]))
+    return [MISMATCH_COLUMNS] + rows
+
+
+# command benches under signoff
+
+def extract_main():
+    """Parameters at 0, 27 and 70 C at the corner signoff gives.
+
+    A temperature whose block runs fail is left out of the file and named in a comment
+    line, so that every record made from the file states the range it covers. The trim
+    temperature can't be left out.
+    """
+    setup = spice.Setup.from_environment()
+    sets = []
+    missing = []
+    for temp in BLOCK_TEMPS:
+        spice.note(f"extracting at {temp:g} C")
+        try:
+            sets.append(extract.extract(setup, temp=temp))
+        except (spice.SpiceError, measure.MeasureError) as error:
+            if temp == TRIM_TEMP:
+                raise
+            spice.note(f"no parameters at {temp:g} C: {error}")
+            missing.append(f"# missing {temp:g} C: {str(error).split(' (log in')[0]}")
+    path = setup.folder / "model_parameters.txt"
+    path.write_text("\n".join(missing + [extract.lines(sets, setup.corner)]))
+    spice.note(f"parameters in {path}")
+    for parameters in sets:
+        code = model.nearest(parameters.trips, TARGET)
+        spice.print_figure(f"trip_code{code}_{parameters.temp:g}c_v", parameters.trips[code])
+    return 0
+
+
+def sample_number(folder):
+    match = re.search(r"sample_(\d+)", str(folder))
+    if not match:
+        raise measure.MeasureError(f"{folder} names no sample")
+    return int(match.group(1))
+
+
+def mismatch_main():
+    """One mismatch sample: its reference, sense and comparator figures, then the model."""
+    setup = spice.Setup.from_environment()
+    number = sample_number(setup.folder)
+    seed = os.environ.get("SIGNOFF_SEED")
+    if not seed:
+        raise spice.SpiceError("SIGNOFF_SEED not set")
+    executable = model.binary(setup.root).resolve()
+    nominal = ParameterFile(setup.root / NOMINAL_PARAMETERS)
+
+    # the sample's own code table, BOOST offset and hysteresis at each temperature
+    for temp in BLOCK_TEMPS:
+        index = nominal.temp_index(temp)
+        found = sample.figures(setup, temp)
+        for name in [name for name in nominal.values if re.fullmatch(rf"(vref|trip)_\d+_{index}", name)]:
+            del nominal.values[name]
+        for code in found["trips"]:
+            nominal.values[f"vref_{code}_{index}"] = found["vref"][code]
+            nominal.values[f"trip_{code}_{index}"] = found["trips"][code]
+        nominal.values[f"boost_offset_{index}"] = found["boost_offset"]
+        nominal.values[f"hysteresis_{index}"] = found["hysteresis"]
+        print(f"records: sample {number} at {temp:g} C, code 13 trips at {found['trips'][NOMINAL_CODE]:.4f} V",
+              flush=True)
+    path = setup.folder / "model_parameters.txt"
+    nominal.write(path, [f"# mismatch sample {number} (seed {seed}): codes {sample.CODES.start} to "
+                         f"{sample.CODES.stop - 1}, BOOST offset and hysteresis from the sample's own "
+                         "reference, sense stack and comparator; pump, well and comparator delays from "
+                         f"the nominal tt run in {NOMINAL_PARAMETERS}"] + nominal.comments)
+
+    # untrimmed: first stop with BOOST low from 0.50 V, and the regulated mean
+    trips = nominal.trips(TRIM_TEMP)
+    untrimmed = model.run(executable, path, NOMINAL_CODE, TRIM_TEMP, MISMATCH_START,
+                          duration_us=UNLOADED_US, cycles=0)
+    first_stop = untrimmed.figure("first_stop_v")
+    mean = untrimmed.figure("mean_depth_v")
+
+    # trimmed at 27 C, then at each temperature
+    code = trimmed_code(executable, path, trips)
+    errors = []
+    for temp in BLOCK_TEMPS:
+        depth = regulated(executable, path, code, temp, nominal.trips(temp)[code]).figure("mean_depth_v")
+        errors.append(abs(depth - TARGET) * 1e3)
+    spice.print_figure("first_stop_v", first_stop)
+    spice.print_figure("regulated_mean_v", mean)
+    spice.print_figure("trimmed_code", code)
+    for temp, error in zip(BLOCK_TEMPS, errors):
+        spice.print_figure(f"error_{temp:g}c_mv", error)
+    spice.print_figure("trimmed_error_mv", max(errors))
+    row = [str(number), seed, f"{first_stop:.5f}", f"{mean:.5f}", str(code)] + [f"{e:.2f}" for e in errors]
+    (setup.folder / "mismatch_row.csv").write_text(",".join(row) + "\n")
+    return 0
 
 
 RECORDS = {"trimtemp": ("trimtemp_model.csv", trimtemp),
@@ -137,13 +295,26 @@ RECORDS = {"trimtemp": ("trimtemp_model.csv", trimtemp),
 
 
 def write_main(arguments):
+    """Write one record from parameter files, or from the mismatch bench's runs."""
     parser = argparse.ArgumentParser(prog="wwb.records write")
-    parser.add_argument("record", choices=sorted(RECORDS))
-    parser.add_argument("--params", nargs="+", required=True, metavar="CORNER=FILE")
+    parser.add_argument("record", choices=sorted(RECORDS) + ["mismatch"])
+    parser.add_argument("--params", action="append", default=[], metavar="CORNER=FILE")
+    parser.add_argument("--runs", type=Path, help="folder of the mismatch bench's runs")
     parser.add_argument("--out", type=Path, default=Path("doc/records"))
     parser.add_argument("--target", default="records")
     options = parser.parse_args(arguments)
-    try:
+    if options.record == "mismatch":
+        if options.runs is None:
+            raise measure.MeasureError("the mismatch record needs --runs")
+        rows = mismatch(options.runs)
+        name = "mismatch_model.csv"
+        text = (f"{len(rows) - 1} mismatch samples at tt (signoff sim benches/records.toml "
+                "model_mismatch --corner tt --samples 30); each sample re-extracts its reference "
+                "code table, sense stack and comparator trips at 0, 27 and 70 C and takes the pump "
+                "and well tables and the comparator delays from the nominal tt parameters; first "
+                f"stop and mean at code {NOMINAL_CODE} from {MISMATCH_START:.2f} V with BOOST low, "
+                "trimmed code chosen at 27 C")
+    else:
         executable = model.binary().resolve()
         files = {}
         for item in options.params:
@@ -151,23 +322,27 @@ def write_main(arguments):
             if not Path(path).is_file():
                 raise measure.MeasureError(f"parameter file {path} for {corner} is missing")
             files[corner] = Path(path)
+        if not files:
+            raise measure.MeasureError("no parameter files given")
         name, function = RECORDS[options.record]
-        rows = function(executable, files)
-        corners = ", ".join(files)
-        options.out.mkdir(parents=True, exist_ok=True)
-        (options.out / name).write_text("\n".join([header(options.target, corners)] + rows) + "\n")
-        print(f"records: wrote {options.out / name}", flush=True)
-    except (spice.SpiceError, measure.MeasureError, KeyError, StopIteration) as error:
-        return spice.fail(f"{type(error).__name__}: {error}")
+        rows, condition = function(executable, files)
+        text = f"{condition}; {PARAMETER_ORIGIN} at {', '.join(files)}{gaps(files)}"
+    options.out.mkdir(parents=True, exist_ok=True)
+    (options.out / name).write_text("\n".join([header(options.target, text)] + rows) + "\n")
+    print(f"records: wrote {options.out / name}", flush=True)
     return 0
 
 
 def main():
-    if len(sys.argv) > 1 and sys.argv[1] == "extract":
-        return extract_main()
-    if len(sys.argv) > 1 and sys.argv[1] == "write":
-        return write_main(sys.argv[2:])
-    print("usage: python3 -m wwb.records extract | write RECORD --params CORNER=FILE ...", file=sys.stderr)
+    commands = {"extract": extract_main, "mismatch": mismatch_main}
+    try:
+        if len(sys.argv) > 1 and sys.argv[1] in commands:
+            return commands[sys.argv[1]]()
+        if len(sys.argv) > 1 and sys.argv[1] == "write":
+            return write_main(sys.argv[2:])
+    except (spice.SpiceError, measure.MeasureError) as error:
+        return spice.fail(error)
+    print("usage: python3 -m wwb.records extract | mismatch | write RECORD ...", file=sys.stderr)
     return 2
 
 
