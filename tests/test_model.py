@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from wwb import extract, measure, model, records
+from wwb import extract, measure, model, records, sample
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -270,3 +270,12 @@ def test_record_covers_only_the_block_run_range(tmp_path):
     assert parameters.missing() == ["missing 90 C: no pump transfer"]
     assert "tt missing 90 C" in records.gaps({"tt": path})
     assert records.gaps({"tt": CASE}) == ""
+
+
+def test_sample_comparator_netlist_is_a_prefix_of_the_full_one():
+    # the kit draws mismatch in netlist order, so the comparator's runs share every draw
+    # with the code table and sense runs only if their netlist is a prefix of the full one
+    full = sample.netlist(1.8)
+    short = sample.netlist(1.8, with_sense=False)
+    assert full[:len(short)] == short
+    assert [line.split()[0] for line in full[len(short):]] == ["XSENSE"]
