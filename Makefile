@@ -111,10 +111,13 @@ records-ripple: model $(RECORD_PARAMS)
 records-limit-cycle: model build/records/params-ss.txt
 	$(PYTHON) -m wwb.records write limit_cycle --target $@ --params ss=build/records/params-ss.txt
 
-# 30 samples, two at a time, each on one ngspice thread
+# 30 samples, two at a time, each on one ngspice thread. The record is written even when a
+# sample fails, and names that sample, but the target still fails.
 records-mismatch: model build/records/params-tt.txt
-	$(SIGNOFF) sim benches/records.toml model_mismatch --corner tt --samples 30 -j 2 --out build/records/mismatch > build/records/mismatch.log 2>&1
-	$(PYTHON) -m wwb.records write mismatch --target $@ --runs build/records/mismatch/spec
+	@status=0; $(SIGNOFF) sim benches/records.toml model_mismatch --corner tt --samples 30 -j 2 \
+	  --out build/records/mismatch > build/records/mismatch.log 2>&1 || status=$$?; \
+	$(PYTHON) -m wwb.records write mismatch --target $@ --runs build/records/mismatch/spec || status=$$?; \
+	exit $$status
 
 records: records-trimtemp records-ripple records-limit-cycle records-mismatch
 

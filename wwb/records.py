@@ -189,14 +189,20 @@ def ripple_row(corner, load, duration_ms, run):
 
 
 def mismatch(folder):
-    """Rows of every sample run of the mismatch bench, in sample order."""
+    """Rows of every sample run of the mismatch bench in sample order, and the samples that gave none."""
     rows = []
-    for path in folder.glob("**/mismatch_row.csv"):
-        rows.append(path.read_text().strip())
+    missing = []
+    for run in sorted(folder.glob("**/tt_sample_*"), key=sample_number):
+        row = run / "mismatch_row.csv"
+        if row.is_file():
+            rows.append(row.read_text().strip())
+            continue
+        log = (run / "command.log").read_text().strip().splitlines() if (run / "command.log").is_file() else []
+        reason = log[-1].removeprefix("records: ") if log else "no log"
+        missing.append(f"sample {sample_number(run)} gave no row ({reason})")
     if not rows:
         raise measure.MeasureError(f"no sample rows under {folder}")
-    rows.sort(key=lambda row: int(row.split(",")[0]))
-    return [MISMATCH_COLUMNS] + rows
+    return [MISMATCH_COLUMNS] + rows, missing
 
 
 # command benches under signoff
@@ -306,14 +312,16 @@ def write_main(arguments):
     if options.record == "mismatch":
         if options.runs is None:
             raise measure.MeasureError("the mismatch record needs --runs")
-        rows = mismatch(options.runs)
+        rows, missing = mismatch(options.runs)
         name = "mismatch_model.csv"
         text = (f"{len(rows) - 1} mismatch samples at tt (signoff sim benches/records.toml "
-                "model_mismatch --corner tt --samples 30); each sample re-extracts its reference "
-                "code table, sense stack and comparator trips at 0, 27 and 70 C and takes the pump "
-                "and well tables and the comparator delays from the nominal tt parameters; first "
+                "model_mismatch --corner tt --samples 30); each sample re-extracts the code table of "
+                f"codes {sample.CODES.start} to {sample.CODES.stop - 1} (reference and sense stack), "
+                "its BOOST offset and its comparator trips at 0, 27 and 70 C from its own transistors, "
+                "and takes the pump and well tables and the comparator delays from the nominal tt "
+                f"parameters ({NOMINAL_PARAMETERS}, make records-params); first "
                 f"stop and mean at code {NOMINAL_CODE} from {MISMATCH_START:.2f} V with BOOST low, "
-                "trimmed code chosen at 27 C")
+                "trimmed code chosen at 27 C" + "".join(f"; {item}" for item in missing))
     else:
         executable = model.binary().resolve()
         files = {}
