@@ -8,9 +8,10 @@ CONFIG := signoff/wetwell.toml
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen layout picture sim test pytest signoff pending ramps crossings datasheet clean
+.PHONY: all gen layout model picture sim test pytest signoff pending ramps crossings datasheet clean \
+	records records-params records-trimtemp records-ripple records-limit-cycle records-mismatch
 
-all: gen layout
+all: gen layout model
 
 # generated includes
 build/scan/system.inc: benches/system.sp $(wildcard cells/*.sp array/*.sp) $(PATTERNS) wwb/scan.py wwb/netlist.py
@@ -37,6 +38,17 @@ build/layout/wwb_pump.gds: layout/wwb_pump.py
 	$(PYTHON_EXE) layout/wwb_pump.py $@
 
 layout: build/layout/wwb_pump.gds
+
+# real-number model under Verilator
+VERILATOR ?= verilator
+MODEL_SOURCES := model/wwb_model.sv
+
+build/model/wwb_model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	$(VERILATOR) --binary --timing -O2 -Wno-ZERODLY --top-module wwb_model --Mdir build/model/obj -o ../wwb_model $(MODEL_SOURCES) > build/model/build.log
+	@echo "model: built $@"
+
+model: build/model/wwb_model
 
 # layout picture for the documents
 picture: build/layout/wwb_pump.gds layout/render.py
@@ -78,6 +90,38 @@ crossings: gen layout
 	    done ) & \
 	done; wait
 
+# long records of the model, outside CI: parameters at 0, 27 and 70 C for each corner, one corner at a time
+RECORD_CORNERS := tt ss ff
+RECORD_PARAMS := $(RECORD_CORNERS:%=build/records/params-%.txt)
+RECORD_SOURCES := benches/records.toml wwb/extract.py wwb/codetable.py wwb/fixture.py $(wildcard cells/*.sp) build/layout/wwb_pump.gds
+
+build/records/params-%.txt: $(RECORD_SOURCES)
+	@mkdir -p build/records
+	@echo "records: parameters at $* started"
+	$(SIGNOFF) sim benches/records.toml model_params --corner $* --out build/records/params-$* > build/records/params-$*.log 2>&1
+	cp build/records/params-$*/spec/model_params/$*/model_parameters.txt $@
+
+records-params: $(RECORD_PARAMS)
+
+records-trimtemp: model $(RECORD_PARAMS)
+	$(PYTHON) -m wwb.records write trimtemp --target $@ $(foreach c,$(RECORD_CORNERS),--params $(c)=build/records/params-$(c).txt)
+
+records-ripple: model $(RECORD_PARAMS)
+	$(PYTHON) -m wwb.records write ripple --target $@ $(foreach c,$(RECORD_CORNERS),--params $(c)=build/records/params-$(c).txt)
+
+records-limit-cycle: model build/records/params-ss.txt
+	$(PYTHON) -m wwb.records write limit_cycle --target $@ --params ss=build/records/params-ss.txt
+
+# 30 samples, two at a time, each on one ngspice thread. The record is written even when a
+# sample fails, and names that sample, but the target still fails.
+records-mismatch: model build/records/params-tt.txt
+	@status=0; $(SIGNOFF) sim benches/records.toml model_mismatch --corner tt --samples 30 -j 2 \
+	  --out build/records/mismatch > build/records/mismatch.log 2>&1 || status=$$?; \
+	$(PYTHON) -m wwb.records write mismatch --target $@ --runs build/records/mismatch/spec || status=$$?; \
+	exit $$status
+
+records: records-trimtemp records-ripple records-limit-cycle records-mismatch
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -89,7 +133,7 @@ datasheet:
 	$(PYTHON) doc/datasheet.py $(RUNS) --ramps $(RAMPS)
 
 # every configuration in signoff/: the drawn pump alone, then the whole generator
-signoff: gen layout
+signoff: gen layout model
 	@status=0; $(SIGNOFF) run signoff/pump.toml || status=$$?; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; exit $$status
 
