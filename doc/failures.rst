@@ -412,3 +412,41 @@ stopped after the system bench, because ``signoff sim`` exits non-zero when a
 row is missed (ref_start, system_junction and system_oxide at tt) and make
 did not go on to the supply bench. Both benches now go in one ``signoff sim``
 call.
+
+Idle pump in the model's leakage run
+------------------------------------
+
+The first well run of the model's extraction held the well with a source and
+took the leakage from an operating point with every block on the well. It
+gave 11.5 nA at 0.60 V at tt against 1.5 to 2.2 nA at 0.55 and 0.65 V, because
+the pump's cross-coupled flying nodes have no defined operating point with the
+pump idle. The leakage run now leaves the pump out. The model's unloaded
+period at tt went from 120 us to 787 us, near the transistors' run, and its
+unloaded error fell from 0.90 to 0.42 mV (``signoff sim ... model --corner
+tt``).
+
+Pump table point at ff
+----------------------
+
+The model's pump run with BOOST high at 0.55 V and ff stopped on a time step
+too small at 1.14 us. The runs at 0.50 and 0.60 V complete, so the table's
+point moved to 0.50 V. Gear integration got past the point but ran many times
+slower.
+
+One netlist for each mismatch sample
+------------------------------------
+
+The kit draws mismatch in netlist order, so the same block in another deck of
+the same sample got another draw (VREF 0.6025 V against 0.5857 V for the same
+seed). Every run of a sample in the model's mismatch record now uses the one
+netlist of that sample, and the comparator runs leave out only the sense
+stack at its end, which ``tests/test_model.py`` checks.
+
+Clock gate in the pump-table run at ss and 70 C
+-----------------------------------------------
+
+In the model's pump-table run at ss, 1.62 V and 70 C, STEP stays high and
+the pump makes no transfer, even from a start with Q, QB and D set. The
+edge-select latch output LA is both the latch's feedback node and the driver
+of QN, and it flips as the latch closes. The clock gate is not changed yet,
+so the model's parameters at ss stop at 27 C (item clkgate-ss-hot).

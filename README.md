@@ -78,11 +78,21 @@ make test    # what CI runs: the pytest suite, signoff run of signoff/pump.toml 
 make layout  # draws the pump core into build/layout/wwb_pump.gds
 make ramps   # power-on at the 5 us and 1 ms ends of the VDD ramp range, tt and ss, outside CI
 make crossings  # the block benches and the system bench at the crossings of the ranges, outside CI
+make model  # builds the real-number model under Verilator into build/model/wwb_model
+make records  # the model's long records into doc/records, outside CI
 make datasheet  # the datasheet's tables and plots from build/signoff, doc/records and build/ramps (RUNS="DIR ..." for other run folders)
 python3 -m wwb.trimcalc tests/cases/trimcalc_linear.csv --target -0.60  # the trim code nearest a well voltage
 ```
 
 `make sim` draws the pump core, writes the scan includes and runs the system and supply benches at tt in one `signoff sim` call, which took 9.9 minutes on a fresh clone of 5d4c7f2 with an empty HOME. It prints the system bench's `depth_v` (0.573 V), `settle_us` (146 us) and `read_errors` (0) and the supply bench's `idd_ua` (0.299 uA), schematic with the pump extracted, and a line for each row at tt. Three rows at tt are missed (ref_start, system_junction and system_oxide, all on the pending list), so `signoff sim` and with it `make sim` end with a non-zero status.
+
+## Model
+
+`model/wwb_model.sv` is a real-number model of the generator in SystemVerilog, built and run by Verilator. It steps the well in time: leakage and any added load lift it through the well's capacitance, and each CLK edge that the clock gate lets through moves the charge of one weak transfer, plus one strong transfer while BOOST is high. The comparator stops the pump at the trip depth of the applied code (shallower by the BOOST offset while BOOST is high) and restarts it the hysteresis below, each after its own delay, and BOOST ends at the first stop. Every parameter comes from a block run at the corner: the code table (VREF and the trip depth of each code), the BOOST offset and hysteresis, the comparator's stop and restart delays, the charge of a weak and of a strong transfer and the well's capacitance and leakage at seven depths, each in a parameter file line that names its run. At other temperatures the parameters are interpolated between the runs at 0, 27 and 70 C, the leakage on a log scale.
+
+The command bench `model` (`wwb/model.py`, with `wwb/extract.py`) makes every parameter at the corner that signoff gives, runs the model and a transistor-level regulated run at the code whose trip lies nearest 0.60 V, both with 50 nA added to the well from 20 mV shallow of the trip, and prints `error_mv`, the difference of their mean depths over whole limit cycles, for the model_agreement row. It also prints `error_unloaded_mv` where the unloaded limit cycle closes within 1 ms. In `signoff sim signoff/wetwell.toml model --corner C` on this machine, one corner at a time on the tree of 056b33c, whose model and benches are those of this version, the errors were 1.50 mV at tt (7.3 minutes), 4.42 mV at ss (3.5 minutes) and 2.19 mV at ff (3.5 minutes), model against schematic with the pump core extracted. Without the added load they were 0.42 mV at tt and 3.57 mV at ff. At ss and 0 C the unloaded cycle takes longer than the run, so no unloaded error is printed there.
+
+`make records` writes the model's long records into `doc/records/` from parameters at 0, 27 and 70 C (`benches/records.toml`, one corner at a time): the trimmed error from 0 to 70 C in 5 C steps at tt, ss and ff (`trimtemp_model.csv`), the 10 ms ripple records with and without 50 nA (`ripple_model.csv`), the unloaded limit cycle at ss and 0 C (`limit_cycle_model.csv`) and, for the mismatch samples, the first stop, the regulated mean and the trimmed error at 0, 27 and 70 C (`mismatch_model.csv`). Each file's first line gives the command and what it holds, and every figure in them comes from the model. In these records the trimmed error stays within 10.5 mV at tt and ff from 0 to 70 C, and within 15.8 mV at ss from 0 to 25 C. The parameters at ss and 70 C are missing, because in the pump table's run the clock gate passes no edge there (item clkgate-ss-hot), so the ss record ends at 25 C. The unloaded limit cycle at ss and 0 C has a period of 18.1 ms and 10.1 mV of ripple on the well lump. Over 29 of the 30 mismatch samples the regulated mean lies 4.4 to 6.9 mV shallower than the first pump stop with BOOST low, and its sigma is 11.7 mV against 11.5 mV for the first stop. Sample 6 gives no row, because its comparator shows no hysteresis at 70 C (item comp-hysteresis-hot). Trimmed at 27 C, the samples stay within 13.6 mV of -0.60 V at 0, 27 and 70 C.
 
 The trim calculator (`wwb/trimcalc.py`) chooses a code from a table that you measure at 27 C. The table is a CSV file with the header `code,depth_v` and one row for each code 0 to 31, each with its regulated depth in volts (positive), and lines that start with `#` are comments. Give the target as a well voltage within the specified span of -0.45 to -0.75 V. The calculator prints:
 
@@ -105,6 +115,7 @@ Every bench is a plain ngspice deck in `benches/` or a command bench in `wwb/`, 
 | system | power-on from VDD = 0 with the array, code 13, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 43 min (5 corners) |
 | trim | command bench: trip level of every code from operating points, one regulated run for the offset | 14 min (3 corners) |
 | extremes | command bench: code table and regulated offsets choose the -0.45 V and -0.75 V codes; power-on at the -0.75 V code on the well lump; the array and generator pre-charged at each code, then the write-read pattern; the -0.45 V code stepped to the -0.75 V code on the well lump; device scans of all four runs | 45 min (5 corners) |
+| model | command bench: block runs for every model parameter, the model and a transistor-level regulated run with 50 nA added, with and without it | 14.3 min (3 corners, from single-corner runs on the tree of 056b33c) |
 | trimtemp | command bench: code search at 27 C, regulated mean at 0, 27 and 70 C | 73 min (3 corners, 40 of them at ss) |
 | en_edge | EN dropped 5 ns after a CLK edge, three cases, device scan | 6.6 min (5 corners) |
 | supply | regulation with the array idle, well pre-charged | 9.8 min |
@@ -130,8 +141,9 @@ The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-l
 | cells/ | one SPICE subcircuit a block, and `wwb_top`; `wwb_pump_core` is the drawn part of `wwb_pump` |
 | layout/ | the klayout.db script that draws the pump core, and the script that renders its picture |
 | array/ | the 8T cell, the array load and the generated pattern includes |
-| benches/ | the benches and the trim stimulus |
-| wwb/ | measurements, the device scan, the include generators and the trim calculator |
+| benches/ | the benches, the trim stimulus and the configurations of the runs outside CI (ramps, crossings and the model's records) |
+| model/ | the real-number model of the generator |
+| wwb/ | measurements, the device scan, the include generators, the model's parameter extraction, agreement bench and records, and the trim calculator |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configurations (`wetwell.toml` for the generator, `pump.toml` for the drawn pump core), the copied lock and the pending list |
-| doc/ | the datasheet (datasheet.rst, with its generator datasheet.py, generated tables and plots), design failures, the design review, the mismatch budget (mismatch.rst), the step-limit study (numerics.rst) and the layout picture |
+| doc/ | the datasheet (datasheet.rst, with its generator datasheet.py, generated tables and plots), the model's records (records/), design failures, the design review, the mismatch budget (mismatch.rst), the step-limit study (numerics.rst) and the layout picture |
