@@ -789,15 +789,14 @@ def after_trim_part(corners, runs, records, trimtemp, mismatch):
         return lines
     codes = [entry["trimmed_code"] for entry in mismatch.rows]
     lines += ["", f"Model record ``{mismatch.label}``: {len(codes)} mismatch samples at tt, "
-              f"each trimmed at 27 C, to codes {min(codes):.0f} to {max(codes):.0f}.", ""]
+              f"each trimmed at 27 C, to codes {min(codes):.0f} to {max(codes):.0f}. The record "
+              "gives the size of each error without its sign.", ""]
     for temp in TRIM_TEMPS:
-        errors = np.array([entry[f"error_{temp}c_mv"] for entry in mismatch.rows])
-        worst = errors[np.argmax(np.abs(errors))]
-        spread = f"{errors.std(ddof=1):.1f}" if len(errors) > 1 else "one sample"
-        rows.append([f"{temp} C", f"{errors.mean():+.1f}", spread, mv(worst),
-                     f"{sum(abs(errors) > TRIM_LIMIT_MV)} of {len(errors)}"])
-    lines += list_table(["Temperature", "Mean (mV)", "Sigma (mV)", "Largest (mV)",
-                         f"Beyond {TRIM_LIMIT_MV:g} mV"], rows, [16, 14, 14, 14, 16])
+        sizes = np.abs(np.array([entry[f"error_{temp}c_mv"] for entry in mismatch.rows]))
+        rows.append([f"{temp} C", f"{sizes.mean():.1f}", f"{sizes.max():.1f}",
+                     f"{sum(sizes > TRIM_LIMIT_MV)} of {len(sizes)}"])
+    lines += list_table(["Temperature", "Mean size (mV)", "Largest size (mV)",
+                         f"Beyond {TRIM_LIMIT_MV:g} mV"], rows, [16, 18, 18, 16])
     return lines
 
 

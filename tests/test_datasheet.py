@@ -89,7 +89,7 @@ def test_errors_before_and_after_trim(made):
     assert "10.0" in before and "20.0" in before
     after = text[text.index(".. part after"):text.index(".. end of part after")]
     assert "-10.0" in after and "+4.0" in after and "+12.0" in after
-    assert "+30.0" in after and "1 of 3" in after
+    assert "30.0" in after and "1 of 3" in after and "size of each error" in after
     # the model's ss corner: -0.2 mV/K from 27 C, largest at 70 C, its sign from depth_v
     assert "8.6 over 0 to 70 C" in after
     assert "-8.6" in after and "+5.4" in after

@@ -321,7 +321,8 @@ def write_main(arguments):
                 "and takes the pump and well tables and the comparator delays from the nominal tt "
                 f"parameters ({NOMINAL_PARAMETERS}, make records-params); first "
                 f"stop and mean at code {NOMINAL_CODE} from {MISMATCH_START:.2f} V with BOOST low, "
-                "trimmed code chosen at 27 C" + "".join(f"; {item}" for item in missing))
+                "trimmed code chosen at 27 C, each error as its size without sign"
+                + "".join(f"; {item}" for item in missing))
     else:
         executable = model.binary().resolve()
         files = {}

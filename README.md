@@ -16,7 +16,7 @@ The well lump is a perimeter-only instance of the kit's p-well to deep n-well ca
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit 7723eac on this machine, which differs from this version only in text and in `signoff/pending` (`signoff run` of every configuration, at every corner that a row names). The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints.
+The figures come from the run of `.ci/run` on a clean clone of commit f6e9fc1 on this machine, with an empty HOME, which differs from this version only in text, in the datasheet generator's mismatch table and in a record's header line (`signoff run` of every configuration, at every corner that a row names). The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints. The [datasheet](doc/datasheet.rst) gives every row with its figures at each corner, generated from the same run.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
@@ -33,6 +33,7 @@ The figures come from the run of `.ci/run` on a clean clone of commit 7723eac on
 | write-read at the -0.45 V and -0.75 V codes | 0 errors | 0 at all five corners, the well within 1.7% of each code's regulated level when the pattern starts | schematic, pump extracted | extremes |
 | junction and oxide at the span's ends | 2.8 V, 1.98 V | up to 3.64 V and 3.03 V at floating stack nodes of the non-overlap generator and the array cells (pending) | schematic, pump extracted | extremes |
 | sigma before trim, tt | at most 20 mV | 10.9 mV over 30 samples, met, taken at the first pump stop after BOOST (the regulated mean is pending) | schematic, pump extracted | mismatch |
+| model_agreement: model against transistors, 50 nA added | at most 15 mV | 1.50 mV tt, 4.42 mV ss, 2.19 mV ff, met | model against schematic, pump extracted | model |
 | leakage_cut (stretch) | at least 3 | 1.87 at ff | schematic | leakage |
 | pump core DRC, LVS and its row | clean, match, 1.98 V | clean (KLayout and Magic), match, 1.46 V | extracted | pump.toml |
 
@@ -130,7 +131,7 @@ Every bench is a plain ngspice deck in `benches/` or a command bench in `wwb/`, 
 | pump_block | pump alone (extracted core): pump-down, weak step, device scan | 17 s (5 corners) |
 | array_block | array alone at forced well levels: pattern and standby current | 6.4 min (5 corners) |
 
-`signoff/pump.toml` checks the drawn pump core alone: KLayout's DRC on one thread, Magic's DRC, LVS with Magic and Netgen, extraction, the pump bench on the extracted core and the two planted pump faults, in about 20 s. `.ci/run` on the clean clone of 7723eac took 41.5 minutes of wall time and 240 CPU-minutes on 8 cores and ended SIGNOFF PASS for the pump core and SIGNOFF FAIL for the generator, only because two rows on the pending list (trim_temp and ref_mismatch_sigma) had been met in that run. With those rows removed, `.ci/run` on a clean clone of b1f6a34 gave the same figures, took 36.2 minutes and 211 CPU-minutes, and ended SIGNOFF PASS for the pump core and SIGNOFF OPEN for the generator, every failure on the pending list. That is more than the 30 minutes CI aims at, mostly because of the regulated runs at 0 C (pending item ci-time).
+`signoff/pump.toml` checks the drawn pump core alone: KLayout's DRC on one thread, Magic's DRC, LVS with Magic and Netgen, extraction, the pump bench on the extracted core and the two planted pump faults, in about 20 s. `signoff/wetwell.toml` plants one circuit fault in the generator, two trim pins swapped at the reference's input (`tests/faults/trim_bits_swapped.patch`), which the row ref_block_step_min catches. `.ci/run` on the clean clone of 7723eac took 41.5 minutes of wall time and 240 CPU-minutes on 8 cores and ended SIGNOFF PASS for the pump core and SIGNOFF FAIL for the generator, only because two rows on the pending list (trim_temp and ref_mismatch_sigma) had been met in that run. With those rows removed, `.ci/run` on a clean clone of b1f6a34 gave the same figures, took 36.2 minutes and 211 CPU-minutes, and ended SIGNOFF PASS for the pump core and SIGNOFF OPEN for the generator, every failure on the pending list. With the model bench and the swapped-trim fault added, `.ci/run` on a clean clone of f6e9fc1 with an empty HOME took 43.8 minutes of wall time on 8 cores, while `make records` ran beside it on two more ngspice processes for its first 40 minutes, and ended SIGNOFF PASS for the pump core and SIGNOFF OPEN for the generator, with 28 of 58 spec items passed, the planted trim fault caught and every failure on the pending list. The model bench took about 23 minutes of that run over its three corners. That is more than the 30 minutes CI aims at, mostly because of the regulated runs at 0 C (pending item ci-time).
 
 The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-line pulses. It writes the accessed cell to 0 with the row in checkerboard, writes the other 15 column cells to 1, reads 0, writes the accessed cell to 1, writes the other column cells to 0, and reads 1. It then strobes the storage nodes of the 30 other simulated cells. Any wrong read or flipped bit counts as one error.
 
