@@ -93,7 +93,7 @@ python3 -m wwb.trimcalc tests/cases/trimcalc_linear.csv --target -0.60  # the tr
 
 The command bench `model` (`wwb/model.py`, with `wwb/extract.py`) makes every parameter at the corner that signoff gives, runs the model and a transistor-level regulated run at the code whose trip lies nearest 0.60 V, both with 50 nA added to the well from 20 mV shallow of the trip, and prints `error_mv`, the difference of their mean depths over whole limit cycles, for the model_agreement row. It also prints `error_unloaded_mv` where the unloaded limit cycle closes within 1 ms. In `signoff sim signoff/wetwell.toml model --corner C` on this machine, one corner at a time on the tree of 056b33c, whose model and benches are those of this version, the errors were 1.50 mV at tt (7.3 minutes), 4.42 mV at ss (3.5 minutes) and 2.19 mV at ff (3.5 minutes), model against schematic with the pump core extracted. Without the added load they were 0.42 mV at tt and 3.57 mV at ff. At ss and 0 C the unloaded cycle takes longer than the run, so no unloaded error is printed there.
 
-`make records` writes the model's long records into `doc/records/` from parameters at 0, 27 and 70 C (`benches/records.toml`, one corner at a time): the trimmed error from 0 to 70 C in 5 C steps at tt, ss and ff (`trimtemp_model.csv`), the 10 ms ripple records with and without 50 nA (`ripple_model.csv`), the unloaded limit cycle at ss and 0 C (`limit_cycle_model.csv`) and, for the mismatch samples, the first stop, the regulated mean and the trimmed error at 0, 27 and 70 C (`mismatch_model.csv`). Each file's first line gives the command and what it holds, and every figure in them comes from the model. In these records the trimmed error stays within 10.5 mV at tt and ff from 0 to 70 C, and within 15.8 mV at ss from 0 to 25 C. The parameters at ss and 70 C are missing, because in the pump table's run the clock gate passes no edge there (item clkgate-ss-hot), so the ss record ends at 25 C. The unloaded limit cycle at ss and 0 C has a period of 18.1 ms and 10.1 mV of ripple on the well lump. Over 29 of the 30 mismatch samples the regulated mean lies 4.4 to 6.9 mV shallower than the first pump stop with BOOST low, and its sigma is 11.7 mV against 11.5 mV for the first stop. Sample 6 gives no row, because its comparator shows no hysteresis at 70 C (item comp-hysteresis-hot). Trimmed at 27 C, the samples stay within 13.6 mV of -0.60 V at 0, 27 and 70 C.
+`make records` writes the model's long records into `doc/records/` from parameters at 0, 27 and 70 C (`benches/records.toml`, one corner at a time): the trimmed error from 0 to 70 C in 5 C steps at tt, ss and ff (`trimtemp_model.csv`), the 10 ms ripple records with and without 50 nA (`ripple_model.csv`), the unloaded limit cycle at ss and 0 C (`limit_cycle_model.csv`) and, for the mismatch samples, the first stop, the regulated mean and the trimmed error at 0, 27 and 70 C (`mismatch_model.csv`). Each file's first line gives the command and what it holds, and every figure in them comes from the model. On a fresh clone of f6e9fc1 with an empty HOME, `make records` took 58.7 minutes beside the CI run, 36 of them in the mismatch record, and wrote records equal to the committed ones byte for byte (the mismatch record's header line has since gained a note that its errors are sizes). It ends with a non-zero status, because mismatch sample 6 gives no row, and the record names that sample. In these records the trimmed error stays within 10.5 mV at tt and ff from 0 to 70 C, and within 15.8 mV at ss from 0 to 25 C. The parameters at ss and 70 C are missing, because in the pump table's run the clock gate passes no edge there (item clkgate-ss-hot), so the ss record ends at 25 C. The unloaded limit cycle at ss and 0 C has a period of 18.1 ms and 10.1 mV of ripple on the well lump. Over 29 of the 30 mismatch samples the regulated mean lies 4.4 to 6.9 mV shallower than the first pump stop with BOOST low, and its sigma is 11.7 mV against 11.5 mV for the first stop. Sample 6 gives no row, because its comparator shows no hysteresis at 70 C (item comp-hysteresis-hot). Trimmed at 27 C, the samples stay within 13.6 mV of -0.60 V at 0, 27 and 70 C.
 
 The trim calculator (`wwb/trimcalc.py`) chooses a code from a table that you measure at 27 C. The table is a CSV file with the header `code,depth_v` and one row for each code 0 to 31, each with its regulated depth in volts (positive), and lines that start with `#` are comments. Give the target as a well voltage within the specified span of -0.45 to -0.75 V. The calculator prints:
 
