@@ -61,14 +61,8 @@ def round_body(vdd, depths):
     level, because its hysteresis would fold the search.
     """
     lines = ["VDD vdd 0 {vdd}", "VW vwell 0 -0.6"]
-    lines += fixture.trim_drivers(0)
-    lines += ["VBST bst0 0 {vdd}"]
-    lines += fixture.inverter("BS", "boost", "bst0")
-    lines += ["VRUN run0 0 0"]
-    lines += fixture.inverter("RU", "run", "run0")
+    lines += fixture.reference_and_sense(0)
     lines += [
-        "XREF vdd 0 t4 t3 t2 t1 t0 vref ibn ref_ok wwb_ref",
-        "XSENSE vref vtap vwell boost run vdd 0 wwb_sense",
         "VCIN cin 0 0.05",
         "XCOMP cin ibn req vdd 0 wwb_comp",
         ".control",

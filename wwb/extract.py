@@ -212,14 +212,8 @@ def check_comparator(result):
 def sense_body(vdd, code, depths_low, depths_high):
     """Operating points of the tap at one code, BOOST low and then high."""
     lines = ["VDD vdd 0 {vdd}", "VW vwell 0 -0.6"]
-    lines += fixture.trim_drivers(code)
-    lines += ["VBST bst0 0 {vdd}"]
-    lines += fixture.inverter("BS", "boost", "bst0")
-    lines += ["VRUN run0 0 0"]
-    lines += fixture.inverter("RU", "run", "run0")
+    lines += fixture.reference_and_sense(code)
     lines += [
-        "XREF vdd 0 t4 t3 t2 t1 t0 vref ibn ref_ok wwb_ref",
-        "XSENSE vref vtap vwell boost run vdd 0 wwb_sense",
         "VCIN cin 0 0.05",
         "XCOMP cin ibn req vdd 0 wwb_comp",
         ".control",
@@ -359,14 +353,8 @@ def well_body(vdd, code, depths):
     and not at its neighbours. Its charge per transfer comes from the pump runs.
     """
     lines = ["VDD vdd 0 {vdd}"]
-    lines += fixture.trim_drivers(code)
-    lines += ["VBST bst0 0 {vdd}"]
-    lines += fixture.inverter("BS", "boost", "bst0")
-    lines += ["VRUN run0 0 0"]
-    lines += fixture.inverter("RU", "run", "run0")
+    lines += fixture.reference_and_sense(code)
     lines += [
-        "XREF vdd 0 t4 t3 t2 t1 t0 vref ibn ref_ok wwb_ref",
-        "XSENSE vref vtap vwell boost run vdd 0 wwb_sense",
         "XCOMP vtap ibn req vdd 0 wwb_comp",
         "XCLAMP run run vwell vdd 0 wwb_clamp",
         "CWWELL vwell 0 20f",

@@ -53,6 +53,18 @@ def clock_and_enable():
     return lines
 
 
+def reference_and_sense(code):
+    """Reference at one code and the sense stack, BOOST low and RUN high through kit inverters."""
+    lines = trim_drivers(code)
+    lines += ["VBST bst0 0 {vdd}"]
+    lines += inverter("BS", "boost", "bst0")
+    lines += ["VRUN run0 0 0"]
+    lines += inverter("RU", "run", "run0")
+    lines += ["XREF vdd 0 t4 t3 t2 t1 t0 vref ibn ref_ok wwb_ref",
+              "XSENSE vref vtap vwell boost run vdd 0 wwb_sense"]
+    return lines
+
+
 # The operating point of a pre-charged run can leave the start delay counting at the slow
 # corner, so that the clamp empties the well at t=0, and it may set the BOOST latch.
 REGULATING = [".ic v(xdut.xgate.dly)={vdd}",
