@@ -65,7 +65,14 @@ The VDD ramp must take at least 5 us. A faster ramp couples more current through
 | 1 ms | tt | 0.295 V | 38.2 us before | 4.9% | 0.608 V, 132 us |
 | 1 ms | ss | 0.039 V | 35.3 us before | 44.0% | 0.142 V, beyond 170 us |
 
-These figures come from the schematic with the pump core extracted, in the four runs that `make ramps` makes (`signoff sim benches/ramps.toml ramp --corner C --at ramp=R`), made on this machine on the tree of 9cf9889, whose circuits and benches are those of this version. On the 1 ms ramp REF_OK rises before VDD reaches 90%, and at ss it rises with VREF 44% short of its level, because the REF_OK timer runs out while the reference's replica loop still relaxes at 0 C (row ref_block_ready). At ss the well is not regulated by the end of either run, for the cause that holds the settle row open (item tap-reset).
+These figures come from the schematic with the pump core extracted, in the four runs that `make ramps` makes (`signoff sim benches/ramps.toml ramp --corner C --at ramp=R`), made on this machine on the tree of 9cf9889 and again by `make ramps` on a fresh clone of 3934acf with an empty HOME, which took 13.0 minutes and gave the same figures. On the 1 ms ramp REF_OK rises before VDD reaches 90%, and at ss it rises with VREF 44% short of its level, because the REF_OK timer runs out while the reference's replica loop still relaxes at 0 C (row ref_block_ready). At ss the well is not regulated by the end of either run, for the cause that holds the settle row open (item tap-reset).
+
+`make crossings` runs each block's shortest bench and the system bench at four crossings of the ranges (ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, ss with high and ff with low passives). On a fresh clone of 3934acf with an empty HOME it took 10.9 minutes, schematic with the pump core extracted. Its misses, beyond those at the five corners, stand in the pending item crossings. The new ones are these:
+
+* at ff_hot_low, ref_block_step_min is 0.39 mV, because codes 29 to 31 crowd together where the DAC runs out of headroom (they lie beyond the -0.75 V end of the span);
+* at ss_cold_high, ref_block_shallow is 0.456 V;
+* ref_block_drift is 27.5 mV at ff_hot_low and 14.6 mV at ss_cold_high;
+* at ss_cold_high, en_edge_junction is 2.86 V.
 
 ## Using it
 
