@@ -8,20 +8,38 @@ CONFIG := signoff/wetwell.toml
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen layout model picture sim test pytest signoff pending ramps crossings datasheet clean \
+.PHONY: all gen layout model picture sim test pytest signoff pending ramps crossings datasheet clean ctrl-netlist \
 	records records-params records-trimtemp records-ripple records-limit-cycle records-mismatch
 
 all: gen layout model
 
+# control logic: the routed gate netlist as a subcircuit of kit cells
+NETLIST ?= build/flow/wwb_ctrl.v
+
+ctrl-netlist:
+	$(PYTHON) -m wwb.gates $(NETLIST) --out cells/wwb_ctrl.sp
+
+# the logic's kit cells as signoff extracts them for the benches, for the scans and start states
+KIT_CELLS := $(shell sed -n 's/^X.* \(sky130_fd_sc_hd__[a-z0-9_]*\)$$/\1/p' cells/wwb_ctrl.sp | sort -u)
+EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+
+build/extracted/kit_cells.stamp: cells/wwb_ctrl.sp $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
+	touch $@
+
+# flops of the logic released, loaded, idle and READY high, for the pre-charged decks
+build/ctrl/regulating.inc: build/extracted/kit_cells.stamp cells/wwb_ctrl.sp wwb/ctrlstate.py
+	$(PYTHON) -m wwb.ctrlstate cells/wwb_ctrl.sp --instance xdut.xctrl --out $@ --library $(EXTRACTED)
+
 # generated includes
-build/scan/system.inc: benches/system.sp $(wildcard cells/*.sp array/*.sp) $(PATTERNS) wwb/scan.py wwb/netlist.py
-	$(PYTHON) -m wwb.scan benches/system.sp --out $@ --forward-from 9e-6
+build/scan/system.inc: benches/system.sp $(wildcard cells/*.sp array/*.sp) $(PATTERNS) wwb/scan.py wwb/netlist.py build/extracted/kit_cells.stamp
+	$(PYTHON) -m wwb.scan benches/system.sp --out $@ --forward-from 9e-6 --library $(EXTRACTED)
 
 build/scan/pump_block.inc: benches/pump_block.sp cells/wwb_pump.sp cells/wwb_pump_core.sp wwb/scan.py wwb/netlist.py
 	$(PYTHON) -m wwb.scan benches/pump_block.sp --out $@ --under xdut
 
-build/scan/en_edge.inc: benches/en_edge.sp $(wildcard cells/*.sp) wwb/scan.py wwb/netlist.py
-	$(PYTHON) -m wwb.scan benches/en_edge.sp --out $@ --under xdut --forward-from 1e-6
+build/scan/en_edge.inc: benches/en_edge.sp $(wildcard cells/*.sp) wwb/scan.py wwb/netlist.py build/ctrl/regulating.inc
+	$(PYTHON) -m wwb.scan benches/en_edge.sp --out $@ --under xdut --forward-from 1e-6 --library $(EXTRACTED)
 
 # save lines for the nodes that the scan and the bench's own measures read, so the bench
 # keeps no other vector: with every internal node saved, the scan's lookups take minutes
@@ -31,7 +49,7 @@ build/scan/system.save.inc: build/scan/system.inc array/pattern_t180_check.inc b
 build/scan/en_edge.save.inc: build/scan/en_edge.inc
 	grep -o 'v([^)]*)' $< | sort -u | xargs -n 12 echo save > $@
 
-gen: $(SCANS)
+gen: $(SCANS) build/ctrl/regulating.inc
 
 # pump layout, drawn by klayout.db
 build/layout/wwb_pump.gds: layout/wwb_pump.py

@@ -29,12 +29,20 @@ XTDN td tdi 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 * generator and the well lump of the array, without its cells
 .include cells/wwb_top.sp
 .include cells/wwb_pump.sp
-XDUT vdd 0 clk en td th th th td vwell wwb_top
+.include cells/wwb_ctrl.sp
+XDUT vdd 0 clk en td th th th td vwell ready wwb_top
+* READY into a minimum inverter, as a next stage
+XRDP ready_b ready vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRDN ready_b ready 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 100 pF at 0.60 V depth and 1.80 V, the bottom area folded into the perimeter as in the array
 XWELL vwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98e5
 
 * well pre-charged inside the pump's range, so the comparator asks for charge
 .ic v(vwell)={well0}
+
+* logic released, loaded with the bench's code, idle and READY high, as in regulation
+.param code_bit0={deep} code_bit1=1 code_bit2=1 code_bit3=1 code_bit4={deep}
+.include build/ctrl/regulating.inc
 
 * start delay over and the boost latch set or cleared, so the operating point chooses neither
 .ic v(xdut.xgate.dly)={vdd}
@@ -67,7 +75,19 @@ foreach case 1 2 3
 
   * save the scanned nodes again, because reset drops every save
 .include build/scan/en_edge.save.inc
+  save v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(ready)
   tran 1n 10u 0 10n
+
+  * applied code and READY at the start
+  let code_start = 0
+  let weight = 16
+  foreach bit xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
+    let code_start = code_start + weight * (v($bit)[0] gt 0.5 * v(vdd)[0])
+    let weight = weight / 2
+  end
+  let ready_start = v(ready)[0] gt 0.5 * v(vdd)[0]
+  echo "code_start_$case = $&code_start"
+  echo "ready_start_$case = $&ready_start"
 
   * EN edge against the CLK edge before it
   let half = 0.5 * vecmax(v(vdd))

@@ -22,12 +22,20 @@ XTLN tl tlo 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 * generator and the well lump of the array, without its cells
 .include cells/wwb_top.sp
 .include cells/wwb_pump.sp
-XDUT vdd 0 clk en tl th th tl th vwell wwb_top
+.include cells/wwb_ctrl.sp
+XDUT vdd 0 clk en tl th th tl th vwell ready wwb_top
+* READY into a minimum inverter, as a next stage
+XRDP ready_b ready vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRDN ready_b ready 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 100 pF at 0.60 V depth and 1.80 V, the bottom area folded into the perimeter as in the array
 XWELL vwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98e5
 
 * well 100 mV shallow of the target, beyond the spread of the samples, so the first decision pumps
 .ic v(vwell)=-0.50
+
+* logic released, loaded with code 13, idle and READY high, as in regulation
+.param code_bit0=1 code_bit1=0 code_bit2=1 code_bit3=1 code_bit4=0
+.include build/ctrl/regulating.inc
 
 * start delay over and BOOST low, as in regulation
 * At the slow corner the operating point leaves the start delay counting, so the clamp would
@@ -42,7 +50,9 @@ XWELL vwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98
 save v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)
 * the figure is the first stop with BOOST low, so the run ends just after it
 stop when time > 1u when v(xdut.pump_req) < 0.05 when v(xdut.boost) < 0.5
+save v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(ready)
 run
+wrdata ctrl.txt v(vdd) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(ready)
 wrdata mismatch.txt v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)
 .endc
 .end

@@ -26,7 +26,11 @@ XTLN tl tlo 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 * generator on the well lump
 .include cells/wwb_top.sp
 .include cells/wwb_pump.sp
-XDUT vdd 0 clk en tl th th tl th vwell wwb_top
+.include cells/wwb_ctrl.sp
+XDUT vdd 0 clk en tl th th tl th vwell ready wwb_top
+* READY into a minimum inverter, as a next stage
+XRDP ready_b ready vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRDN ready_b ready 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 100 pF at 0.60 V depth and 1.80 V, the bottom area folded into the perimeter as in the array
 XWELL vwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98e5
 

@@ -23,13 +23,21 @@ XTLN tl tlo 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 * generator and the idle array
 .include cells/wwb_top.sp
 .include cells/wwb_pump.sp
-XDUT vdd 0 clk en tl th th tl th vwell wwb_top
+.include cells/wwb_ctrl.sp
+XDUT vdd 0 clk en tl th th tl th vwell ready wwb_top
+* READY into a minimum inverter, as a next stage
+XRDP ready_b ready vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRDN ready_b ready 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XARR vdd 0 vwell xarr_wwla xarr_wwlr xarr_rwla xarr_foota xarr_preb xarr_wea xarr_da
 + xarr_wer xarr_de xarr_do xarr_rda wwb_array
 .include array/pattern_idle.inc
 
 * well 20 mV shallow of the target, so the first decision pumps
 .ic v(vwell)=-0.58
+
+* logic released, loaded with code 13, idle and READY high, as in regulation
+.param code_bit0=1 code_bit1=0 code_bit2=1 code_bit3=1 code_bit4=0
+.include build/ctrl/regulating.inc
 
 * start delay over and BOOST low, as in regulation
 * At the slow corner the operating point leaves the start delay counting, so the clamp would
@@ -42,7 +50,9 @@ XARR vdd 0 vwell xarr_wwla xarr_wwlr xarr_rwla xarr_foota xarr_preb xarr_wea xar
 .tran 10n 260u 0 50n
 .control
 save v(vwell) v(vdd) v(xdut.pump_req) i(vdd)
+save v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(ready)
 run
+wrdata ctrl.txt v(vdd) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(ready)
 wrdata supply.txt v(vwell) v(vdd) v(xdut.pump_req) i(vdd)
 .endc
 .end

@@ -24,7 +24,11 @@ XTLN tl tlo 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 * generator and its load
 .include cells/wwb_top.sp
 .include cells/wwb_pump.sp
-XDUT vdd 0 clk en tl th th tl th vwell wwb_top
+.include cells/wwb_ctrl.sp
+XDUT vdd 0 clk en tl th th tl th vwell ready wwb_top
+* READY into a minimum inverter, as a next stage
+XRDP ready_b ready vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRDN ready_b ready 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XARR vdd 0 vwell xarr_wwla xarr_wwlr xarr_rwla xarr_foota xarr_preb xarr_wea xarr_da
 + xarr_wer xarr_de xarr_do xarr_rda wwb_array
 

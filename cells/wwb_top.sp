@@ -1,16 +1,20 @@
 * wwb_top: well bias generator
 
-.subckt wwb_top VDD VSS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VWELL
+.subckt wwb_top VDD VSS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VWELL READY
 
-* reference
-XREF VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBN REF_OK wwb_ref
+* control logic: release, applied code, BOOST request and READY
+XCTRL CLK EN REF_OK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PUMP_REQ BOOST CODE4 CODE3 CODE2 CODE1 CODE0
++ DEEPEN READY VDD VSS wwb_ctrl
+
+* reference at the applied code
+XREF VDD VSS CODE4 CODE3 CODE2 CODE1 CODE0 VREF IBN REF_OK wwb_ref
 
 * sense divider and comparator
 XSENSE VREF VTAP VWELL BOOST REF_OK VDD VSS wwb_sense
 XCOMP VTAP IBN PUMP_REQ VDD VSS wwb_comp
 
 * clock gate, phases and pump
-XGATE CLK EN REF_OK PUMP_REQ STEP BOOST RUN VDD VSS wwb_clkgate
+XGATE CLK EN REF_OK PUMP_REQ DEEPEN STEP BOOST RUN VDD VSS wwb_clkgate
 XNONOV STEP BOOST PH1W PH2W PH1S PH2S VDD VSS wwb_nonov
 XPUMP PH1W PH2W PH1S PH2S VWELL VSS wwb_pump
 
@@ -32,4 +36,11 @@ CWP2W PH2W VSS 10f
 CWP1S PH1S VSS 10f
 CWP2S PH2S VSS 10f
 CWWELL VWELL VSS 20f
+CWC4 CODE4 VSS 5f
+CWC3 CODE3 VSS 5f
+CWC2 CODE2 VSS 5f
+CWC1 CODE1 VSS 5f
+CWC0 CODE0 VSS 5f
+CWDEEP DEEPEN VSS 5f
+CWRDY READY VSS 5f
 .ends wwb_top

@@ -37,7 +37,10 @@ def first_line(lines, word):
 
 def order_problem(lines):
     """What runs too late in a dry run, or None when the layout and scans precede every bench."""
-    bench = first_line(lines, "signoff ")
+    # signoff extract, which the scans need, runs no bench
+    runs = [index for index, line in enumerate(lines)
+            if "signoff sim " in line or "signoff run " in line]
+    bench = runs[0] if runs else None
     if bench is None:
         return "no bench runs"
     for name, word in (("layout", LAYOUT), ("scans", SCAN)):

@@ -104,3 +104,25 @@ def test_parse_keeps_chosen_pairs_in_both_orders():
         kept, count = scan.parse("\n".join(order) + "\n", scan.in_generator)
         assert kept["forward"] == (0.21, "xdut.a", "xdut.nwa")
         assert count == 4
+
+
+def test_flatten_reads_kit_cells_from_a_library(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 pd=1 as=0.1 ps=1 w=1 l=0.15\n"
+                       "X1 VGND A Y VNB sky130_fd_pr__special_nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 "
+                       "w=0.65 l=0.15\n"
+                       "Cw0 A Y 1e-16\n.ends\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("t\nXU a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1\n.end\n")
+    devices = {d.path: d for d in netlist.flatten(deck, libraries=[library])}
+    assert devices["xu.x0"].nodes == ("y", "a", "vdd", "vdd")
+    assert devices["xu.x1"].nodes == ("0", "a", "y", "0")
+    assert ("junction", "vdd", "y") in scan.pairs(list(devices.values()))
+
+
+def test_flatten_with_a_missing_library_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("t\nXU a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1\n.end\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(deck, libraries=[tmp_path / "none.spice"])

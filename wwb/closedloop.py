@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from wwb import fixture, measure, spice
+from wwb import ctrlstate, fixture, measure, spice
 
 NODES = ["well", "vdd", "request", "boost"]
 
@@ -16,22 +16,25 @@ class Regulation:
     stops: int
 
 
-def body(code, start_depth, stop_time, load=None):
+def body(code, start_depth, stop_time, load=None, logic=()):
+    """Deck body of a regulated run; logic holds the .ic lines of the control logic's flops."""
     lines = ["VDD vdd 0 {vdd}"]
     lines += fixture.clock_and_enable()
     lines += fixture.trim_drivers(code)
-    lines += [".include $ROOT/cells/wwb_top.sp", ".include $ROOT/cells/wwb_pump.sp", fixture.TOP, fixture.WELL_LUMP]
+    lines += fixture.generator() + [fixture.WELL_LUMP]
     if load:
         lines.append(f"ILOAD vwell 0 -{load:g}")
     lines += [
         f".ic v(vwell)={-start_depth:.4f}",
     ]
-    lines += fixture.REGULATING
+    lines += fixture.REGULATING + list(logic)
     lines += [
         ".control",
         "save v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)",
+        f"save {ctrlstate.STATE_VECTORS}",
         f"tran 10n {stop_time:.4e} 0 50n",
         "wrdata regulated.txt v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)",
+        f"wrdata ctrl.txt {ctrlstate.STATE_VECTORS}",
         ".endc",
     ]
     return "\n".join(lines)
@@ -39,8 +42,9 @@ def body(code, start_depth, stop_time, load=None):
 
 def job(setup, name, code, start_depth, stop_time, temp=None, load=None):
     """(name, deck text) of one regulated run."""
+    logic = ctrlstate.regulating(setup, code)
     text = spice.deck(setup, f"regulated run at code {code}",
-                      body(code, start_depth, stop_time, load), temp)
+                      body(code, start_depth, stop_time, load, logic), temp)
     return name, text
 
 

@@ -70,6 +70,13 @@ def reference_and_sense(code):
 REGULATING = [".ic v(xdut.xgate.dly)={vdd}",
               ".ic v(xdut.xgate.boosti)=0 v(xdut.xgate.boostb)={vdd}"]
 
-TOP = "XDUT vdd 0 clk en t4 t3 t2 t1 t0 vwell wwb_top"
+TOP = "XDUT vdd 0 clk en t4 t3 t2 t1 t0 vwell ready wwb_top"
+
+
+def generator():
+    """The generator's cells and instance, READY loaded by a minimum inverter."""
+    lines = [".include $ROOT/cells/wwb_top.sp", ".include $ROOT/cells/wwb_pump.sp",
+             ".include $ROOT/cells/wwb_ctrl.sp", TOP]
+    return lines + inverter("RD", "ready_b", "ready")
 ARRAY = ("XARR vdd 0 vwell xarr_wwla xarr_wwlr xarr_rwla xarr_foota xarr_preb xarr_wea "
          "xarr_da\n+ xarr_wer xarr_de xarr_do xarr_rda wwb_array")

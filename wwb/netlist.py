@@ -7,12 +7,16 @@ from pathlib import Path
 KIT_MOS = {
     "sky130_fd_pr__nfet_01v8": "n",
     "sky130_fd_pr__pfet_01v8": "p",
+    "sky130_fd_pr__special_nfet_01v8": "n",
+    "sky130_fd_pr__pfet_01v8_hvt": "p",
+    "sky130_fd_pr__special_pfet_01v8_hvt": "p",
 }
 KIT_DIODES = (
     "sky130_fd_pr__model__parasitic__diode_pw2dn",
     "sky130_fd_pr__model__parasitic__diode_ps2dn",
+    "sky130_fd_pr__diode_pw2nd_05v5",
 )
-KIT_PASSIVE = ("sky130_fd_pr__cap_mim_m3_1",)
+KIT_PASSIVE = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_generic_po")
 CELL_FOLDERS = ("cells", "array")
 
 
@@ -113,10 +117,19 @@ def project_subckts(root):
     return subckts
 
 
-def flatten(deck, root="."):
-    """Kit devices of a deck with ngspice's hierarchical node names."""
+def flatten(deck, root=".", libraries=()):
+    """Kit devices of a deck with ngspice's hierarchical node names.
+
+    libraries are SPICE files of cells that the project's folders lack, such as the kit's
+    standard cells as signoff extracts them.
+    """
     deck_text = Path(deck).read_text()
-    subckts = project_subckts(root)
+    subckts = {}
+    for path in libraries:
+        if not Path(path).is_file():
+            raise NetlistError(f"cell library {path} is missing")
+        read_subckts(Path(path).read_text(), subckts)
+    subckts.update(project_subckts(root))
     lines = top_lines(deck_text, root)
     inline = {}
     body = []

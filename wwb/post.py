@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wwb import measure, scan
+from wwb import ctrlstate, measure, scan
 
 SYSTEM_NODES = ["well", "vdd", "vref", "ref_ok", "boost", "request", "tap"]
 REGULATED_NODES = ["well", "vdd", "request", "idd"]
@@ -186,11 +186,16 @@ def main(argv=None):
     two.add_argument("--scan", action="store_true", help="also read the device scan")
     three = sub.add_parser("first_stop", help="the level of the first pump stop")
     three.add_argument("name", help="wrdata file stem")
+    for parser_of_run in (two, three):
+        parser_of_run.add_argument("--code", type=int,
+                                   help="code that the logic must apply from the start (ctrl.txt)")
     sub.add_parser("scan", help="only the device scan")
     args = parser.parse_args(argv)
 
     try:
         folder = run_folder()
+        if getattr(args, "code", None) is not None:
+            ctrlstate.check_start(folder / "ctrl.txt", args.code)
         if args.kind == "power_on":
             power_on(folder, args.name, *args.window, pattern_at=args.pattern_at,
                      from_supply=args.from_supply, ref_ok=args.ref_ok)
@@ -200,7 +205,7 @@ def main(argv=None):
             first_stop(folder, args.name)
         if args.kind == "scan" or getattr(args, "scan", False):
             scan_figures(folder, getattr(args, "load_apart", False))
-    except (measure.MeasureError, scan.ScanError) as error:
+    except (measure.MeasureError, scan.ScanError, ctrlstate.StateError) as error:
         print(f"post: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -135,9 +135,11 @@ def main(argv=None):
                         help="time from which forward bias counts, in s")
     parser.add_argument("--under", action="append", default=[],
                         help="scan only devices below this instance (repeatable)")
+    parser.add_argument("--library", nargs="+", default=[],
+                        help="SPICE files of cells beyond the project's, as the benches simulate them")
     args = parser.parse_args(argv)
 
-    devices = flatten(args.deck)
+    devices = flatten(args.deck, libraries=args.library)
     if args.under:
         prefixes = tuple(name.lower().rstrip(".") + "." for name in args.under)
         devices = [d for d in devices if d.path.startswith(prefixes)]

@@ -8,7 +8,7 @@ wetwell-bias is SKY130 hard IP that holds the isolated p-well under the NMOS of 
                  \--REF_OK--------------------------------------------------- -/----------------> wwb_clamp (VWELL to VSS while EN or REF_OK is low)
 ```
 
-Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
+Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) enters every whole-circuit bench as its gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, keeps BOOST set through the clock gate's DEEPEN input while it steps deeper, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
 
 ![pump core layout](doc/layout_pump.png)
 
@@ -49,8 +49,9 @@ Block figures, also from that run: the comparator's offset is 1.83 mV sigma at t
 | EN | input | CMOS | high runs the generator; low stops the pump and clamps the well to VSS |
 | TRIM[4:0] | input | CMOS | trim code, 0 shallowest, 31 deepest; code 13 gives -0.60 V at typical |
 | VWELL | analog output | 0 to -0.80 V | isolated p-well of the array NMOS |
+| READY | output | CMOS | high once the comparator has stopped the pump with BOOST low at the applied code; low while the code steps |
 
-The subcircuit is `wwb_top VDD VSS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VWELL` in `cells/wwb_top.sp`.
+The subcircuit is `wwb_top VDD VSS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VWELL READY` in `cells/wwb_top.sp`.
 
 ## Operation
 
@@ -84,6 +85,7 @@ On a fresh machine:
 make sim     # the whole circuit at typical: settled depth, settle time, read errors, then the supply current
 make test    # what CI runs: the pytest suite, signoff run of signoff/pump.toml and signoff/wetwell.toml, then signoff/pending
 make layout  # draws the pump core into build/layout/wwb_pump.gds
+make ctrl-netlist NETLIST=build/flow/wwb_ctrl.v  # the control logic's gate netlist into cells/wwb_ctrl.sp
 make ramps   # power-on at the 5 us and 1 ms ends of the VDD ramp range, tt and ss, outside CI
 make crossings  # the block benches and the system bench at the crossings of the ranges, outside CI
 make model  # builds the real-number model under Verilator into build/model/wwb_model
