@@ -55,10 +55,20 @@ picture: build/layout/wwb_pump.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py build/layout/wwb_pump.gds doc/layout_pump.png
 
 # whole circuit at typical: every bench simulates the drawn pump core, so the layout comes first
-# Both benches go in one call, because signoff sim exits non-zero on a missed row and make would
-# stop before the second bench.
+# The benches run side by side, one ngspice thread each. signoff sim exits non-zero on a missed
+# row, so each status is kept and the target fails once both have printed their figures.
+SIM_BENCHES := system supply
+
 sim: gen layout
-	$(SIGNOFF) sim $(CONFIG) system supply --corner tt
+	@mkdir -p build/sim
+	@for bench in $(SIM_BENCHES); do \
+	  ( echo "sim: $$bench at tt started"; status=0; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --out build/sim/$$bench > build/sim/$$bench.txt 2>&1 || status=$$?; \
+	    grep -h "^$$bench tt\|^row " build/sim/$$bench.txt || true; \
+	    echo "sim: $$bench ended with status $$status ($$(tail -n 1 build/sim/$$bench.txt))"; \
+	    echo $$status > build/sim/$$bench.status ) & \
+	done; wait; \
+	for bench in $(SIM_BENCHES); do test "$$(cat build/sim/$$bench.status)" = 0 || exit 1; done
 
 # power-on at both ends of the supported VDD ramp range, tt and ss side by side, outside CI
 RAMP_TIMES := 5e-6 1e-3
