@@ -8,7 +8,7 @@ CONFIG := signoff/wetwell.toml
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen layout model picture sim test pytest signoff pending ramps crossings datasheet clean \
+.PHONY: all gen layout model picture flow flow-picture sim test pytest signoff pending ramps crossings datasheet clean \
 	records records-params records-trimtemp records-ripple records-limit-cycle records-mismatch
 
 all: gen layout model
@@ -53,6 +53,17 @@ model: build/model/wwb_model
 # layout picture for the documents
 picture: build/layout/wwb_pump.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py build/layout/wwb_pump.gds doc/layout_pump.png
+
+# control logic through the stock OpenROAD flow; the routed netlist keeps fill and tap cells
+FLOW_SOURCES := rtl/wwb_ctrl.sv flow/config.mk flow/wwb_ctrl.sdc flow/post_cts.tcl flow/timing.tcl wwb/flow.py
+
+build/flow/wwb_ctrl.v: $(FLOW_SOURCES)
+	$(PYTHON) -m wwb.flow --work build/flow
+
+flow: build/flow/wwb_ctrl.v
+
+flow-picture: build/flow/wwb_ctrl.v flow/render.py
+	$(PYTHON_EXE) flow/render.py build/flow/results/sky130hd/wwb_ctrl/base/6_final.gds doc/layout_ctrl.png
 
 # whole circuit at typical: every bench simulates the drawn pump core, so the layout comes first
 # Both benches go in one call, because signoff sim exits non-zero on a missed row and make would

@@ -88,6 +88,8 @@ make ramps   # power-on at the 5 us and 1 ms ends of the VDD ramp range, tt and 
 make crossings  # the block benches and the system bench at the crossings of the ranges, outside CI
 make model  # builds the real-number model under Verilator into build/model/wwb_model
 make records  # the model's long records into doc/records, outside CI
+make flow   # the control logic through the stock OpenROAD flow into build/flow, with the routed netlist build/flow/wwb_ctrl.v
+make flow-picture  # the routed control logic's picture, doc/layout_ctrl.png, from the last make flow
 make datasheet  # the datasheet's tables and plots from build/signoff, doc/records and build/ramps (RUNS="DIR ..." for other run folders)
 python3 -m wwb.trimcalc tests/cases/trimcalc_linear.csv --target -0.60  # the trim code nearest a well voltage
 ```
@@ -114,6 +116,25 @@ The trim calculator (`wwb/trimcalc.py`) chooses a code from a table that you mea
 
 The code whose level lies nearest the target is chosen, and a target exactly halfway between two levels gets the shallower code. The calculator exits with status 2 and a one-line message on stderr for a target outside the span, a target more than half a step beyond code 0 or code 31 of the table, and a garbled table (a missing, repeated or unknown code, a depth that is not a finite positive number, depths that do not rise with the code, a wrong header, an empty or missing file). Benches can call `load_table` and `choose`, which raise `TrimError` in the same cases.
 
+## Control logic layout
+
+The control logic `rtl/wwb_ctrl.sv` goes through the stock OpenROAD flow at `$FLOW_HOME` on the sky130hd platform, from Yosys synthesis to the final routed database, with the settings in `flow/config.mk` and the constraints in `flow/wwb_ctrl.sdc`. The script `wwb/flow.py` runs the flow's make targets from synth to finish on two cores in the folder you give it, and stops before `make lvs`. It then times the routed netlist with its extracted parasitics in OpenSTA (`flow/timing.tcl`), one session for each Liberty view with only that view loaded, the SDC and a derate of 5% early and late. It also counts the detailed router's DRC violations, the antenna violations and the slew, capacitance and fanout violations at each view. The command bench `flow` runs it for the rows flow_violations, flow_setup and flow_hold. `make flow` runs it into `build/flow` and leaves the routed netlist with power pins and every fill and tap cell in `build/flow/wwb_ctrl.v`, for the transistor-level simulation.
+
+The flow repairs timing at ss, 100 C, 1.60 V and at ff, -40 C, 1.95 V. The kit has no view at 0 or 70 C and none at 1.98 V, and at these supplies the cells' delays do not all move the same way with temperature, so the sign-off timing also checks ss at -40 C and ff at 100 C. The tree is built only for the gated clock, from clkbuf_1, and CLK drives the release synchroniser and the kit clock gate (`clock_gate`, sky130_fd_sc_hd__dlclkp_1) straight from the port, because every buffer on the free-running clock draws current at 1 MHz all the time. EN, REF_OK, PUMP_REQ and BOOST are false paths into their synchronisers, CODE and DEEPEN are false paths to their asynchronous consumers, and TRIM and READY are timed against CLK with 200 ns of delay outside the block.
+
+In `signoff sim signoff/wetwell.toml flow --corner tt` on this machine the run took 1.9 minutes and gave these figures:
+
+| View | Worst setup slack | Worst hold slack |
+|---|---|---|
+| ss, 100 C, 1.60 V | 791.18 ns | 0.845 ns |
+| ff, -40 C, 1.95 V | 797.25 ns | 0.098 ns |
+| ss, -40 C, 1.60 V | 790.69 ns | 0.501 ns |
+| ff, 100 C, 1.95 V | 797.18 ns | 0.112 ns |
+
+There were no routing DRC, antenna, slew, capacitance or fanout violations. The block holds 140 cells of 1575 um2 on a die 54.8 um square, besides 216 fill and 30 tap cells. Of these, 20 are dfrtp_1 flops, 16 are port buffers and 24 are hold buffers (dlygate4sd3_1), most of them on TRIM, whose minimum input delay is zero. Three runs of the flow into fresh folders gave the same routed netlist, DEF and timing figures.
+
+![control logic layout](doc/layout_ctrl.png)
+
 ## Benches
 
 Every bench is a plain ngspice deck in `benches/` or a command bench in `wwb/`, run by `signoff` at the corners of `signoff/wetwell.limits.toml`, with a Python measurement in `wwb/post.py` where the deck can't measure itself. The times are the wall times of each bench's runs in the clean-clone run of `.ci/run` at 7723eac, added over its corners and samples; each ngspice run has one thread, and the command benches run two simulations at once, so their CPU time is up to twice the figure.
@@ -125,6 +146,7 @@ Every bench is a plain ngspice deck in `benches/` or a command bench in `wwb/`, 
 | extremes | command bench: code table and regulated offsets choose the -0.45 V and -0.75 V codes; power-on at the -0.75 V code on the well lump; the array and generator pre-charged at each code, then the write-read pattern; the -0.45 V code stepped to the -0.75 V code on the well lump; device scans of all four runs | 45 min (5 corners) |
 | model | command bench: block runs for every model parameter, the model and a transistor-level regulated run with 50 nA added, with and without it | 14.3 min (3 corners, from single-corner runs on the tree of 056b33c) |
 | trimtemp | command bench: code search at 27 C, regulated mean at 0, 27 and 70 C | 73 min (3 corners, 40 of them at ss) |
+| flow | command bench: the control logic through the OpenROAD flow, then timing at four Liberty views | 1.9 min (no corners) |
 | en_edge | EN dropped 5 ns after a CLK edge, three cases, device scan | 6.6 min (5 corners) |
 | supply | regulation with the array idle, well pre-charged | 9.8 min |
 | ripple | regulation with 50 nA added to the well, generator and well lump | 7.0 min (3 corners) |
@@ -151,7 +173,9 @@ The write-read pattern (`wwb/pattern.py`) has six 1 us cycles with 100 ns word-l
 | array/ | the 8T cell, the array load and the generated pattern includes |
 | benches/ | the benches, the trim stimulus and the configurations of the runs outside CI (ramps, crossings and the model's records) |
 | model/ | the real-number model of the generator |
-| wwb/ | measurements, the device scan, the include generators, the model's parameter extraction, agreement bench and records, and the trim calculator |
+| rtl/ | the control logic |
+| flow/ | the control logic's OpenROAD settings, constraints, post-CTS repair, timing script and layout picture script |
+| wwb/ | measurements, the device scan, the include generators, the model's parameter extraction, agreement bench and records, and the trim calculator, and the control logic's flow script |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configurations (`wetwell.toml` for the generator, `pump.toml` for the drawn pump core), the copied lock and the pending list |
 | doc/ | the datasheet (datasheet.rst, with its generator datasheet.py, generated tables and plots), the model's records (records/), design failures, the design review, the mismatch budget (mismatch.rst), the step-limit study (numerics.rst) and the layout picture |
