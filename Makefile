@@ -8,7 +8,7 @@ CONFIG := signoff/wetwell.toml
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen layout model picture sim test pytest signoff pending ramps crossings datasheet clean \
+.PHONY: all gen layout model logic picture sim test pytest signoff pending ramps crossings datasheet clean \
 	records records-params records-trimtemp records-ripple records-limit-cycle records-mismatch
 
 all: gen layout model
@@ -41,7 +41,7 @@ layout: build/layout/wwb_pump.gds
 
 # real-number model under Verilator
 VERILATOR ?= verilator
-MODEL_SOURCES := model/wwb_model.sv
+MODEL_SOURCES := model/wwb_model.sv model/wwb_plant.sv
 
 build/model/wwb_model: $(MODEL_SOURCES)
 	@mkdir -p build/model
@@ -49,6 +49,10 @@ build/model/wwb_model: $(MODEL_SOURCES)
 	@echo "model: built $@"
 
 model: build/model/wwb_model
+
+# control logic: the bench around the model's plant (Verilator) and the reset test (Icarus), into build/logic
+logic:
+	$(PYTHON) -m wwb.logic
 
 # layout picture for the documents
 picture: build/layout/wwb_pump.gds layout/render.py

@@ -5,7 +5,6 @@
 module wwb_model;
 
   localparam real HALF_PERIOD_NS = 500.0;
-  localparam int MAX_DEPTHS = 32;
 
   // run condition
   string parameter_file;
@@ -20,50 +19,25 @@ module wwb_model;
   real decimate_ns;
   int cycles_wanted;
 
-  // Parameters at the run's temperature, each from one block run of wwb/extract.py
-  real params[string];
-  real vref;                          // codetable: VREF at the code, operating points
-  real trip;                          // codetable: depth where the tap meets the falling trip
-  real boost_offset;                  // sense: tap with BOOST low and high
-  real hysteresis;                    // comparator static trips over the sense slope
-  real delay_stop_ns;                 // comparator: 4 mV/us falling tap ramp
-  real delay_start_ns;                // comparator: 0.25 mV/us rising tap ramp
-  real transfer_delay_ns;             // pump_weak: clock edge to weak plate edge
-  int depth_count;
-  real depth_grid[MAX_DEPTHS];
-  real charge_weak[MAX_DEPTHS];       // pump_weak: charge per transfer, BOOST low
-  real charge_strong[MAX_DEPTHS];     // pump_boost less pump_weak
-  real capacitance[MAX_DEPTHS];       // well: small signal at 10 kHz
-  real leakage[MAX_DEPTHS];           // well: operating points
-
-  // state
   bit clk = 0;
-  bit ready = 0;
-  real depth;
-  bit decision;
-  bit pump_req;
-  bit boost;
-  bit change_pending;
-  real change_at_ns;
-  int transfers;
+  bit enabled = 1;
+  bit deepen = 0;
+  logic [4:0] applied_code;
+  logic run;
+  logic pump_req;
+  logic boost;
 
-  // measurement
-  real area;
-  real stop_time_ns[$];
-  real stop_area[$];
-  real cycle_low[$];
-  real cycle_high[$];
-  real low_since_stop;
-  real high_since_stop;
-  int first_regulated;
-  real boost_stop_depth;
-  int wave;
-  real next_sample_ns;
-
-  function automatic real lookup(string name);
-    if (!params.exists(name)) $fatal(1, "model: parameter %s missing from %s", name, parameter_file);
-    return params[name];
-  endfunction
+  // The plant starts regulating at once, as after the clock gate's start delay.
+  wwb_plant plant (
+    .clk     (clk),
+    .en      (enabled),
+    .ref_ok  (enabled),
+    .code    (applied_code),
+    .deepen  (deepen),
+    .run     (run),
+    .pump_req(pump_req),
+    .boost   (boost)
+  );
 
   function automatic real option_real(string name, real fallback);
     real value;
@@ -76,133 +50,6 @@ module wwb_model;
     if ($value$plusargs({name, "=%d"}, value)) return value;
     return fallback;
   endfunction
-
-  function automatic bit is_number(string text);
-    bit digit = 0;
-    for (int i = 0; i < text.len(); i++) begin
-      if (text[i] >= "0" && text[i] <= "9") digit = 1;
-      else if (!(text[i] inside {"+", "-", ".", "e", "E"})) return 0;
-    end
-    return digit;
-  endfunction
-
-  // Read every "name value" line; a line that gives no value stops the run.
-  task automatic read_parameters();
-    int fd;
-    int fields;
-    string line;
-    string name;
-    string text;
-    fd = $fopen(parameter_file, "r");
-    if (fd == 0) $fatal(1, "model: can't open %s", parameter_file);
-    while ($fgets(line, fd) > 0) begin
-      if (line.len() < 2 || line.substr(0, 0) == "#") continue;
-      fields = $sscanf(line, "%s %s", name, text);
-      if (fields != 2 || !is_number(text)) $fatal(1, "model: unreadable line in %s: %s", parameter_file, line);
-      params[name] = text.atoreal();
-    end
-    $fclose(fd);
-  endtask
-
-  // Interpolate a parameter between the block runs' temperatures.
-  // Leakage is interpolated on a log scale, because junction currents grow exponentially with temperature.
-  function automatic real at_temperature(string name, bit logarithmic = 0);
-    int count;
-    int index;
-    real low_temp;
-    real high_temp;
-    real low_value;
-    real high_value;
-    real share;
-    count = int'(lookup("temps"));
-    if (count == 1) return lookup($sformatf("%s_0", name));
-    index = 0;
-    while (index < count - 2 && temp_c > lookup($sformatf("temp_%0d", index + 1))) index++;
-    low_temp = lookup($sformatf("temp_%0d", index));
-    high_temp = lookup($sformatf("temp_%0d", index + 1));
-    low_value = lookup($sformatf("%s_%0d", name, index));
-    high_value = lookup($sformatf("%s_%0d", name, index + 1));
-    share = (temp_c - low_temp) / (high_temp - low_temp);
-    if (share < 0.0) share = 0.0;
-    if (share > 1.0) share = 1.0;
-    if (logarithmic && low_value > 0.0 && high_value > 0.0)
-      return low_value * ((high_value / low_value) ** share);
-    return low_value + share * (high_value - low_value);
-  endfunction
-
-  // Interpolate a table linearly in depth, held flat beyond its ends.
-  function automatic real at_depth(real values[MAX_DEPTHS], real where);
-    int index;
-    real share;
-    if (where <= depth_grid[0]) return values[0];
-    if (where >= depth_grid[depth_count - 1]) return values[depth_count - 1];
-    index = 0;
-    while (where > depth_grid[index + 1]) index++;
-    share = (where - depth_grid[index]) / (depth_grid[index + 1] - depth_grid[index]);
-    return values[index] + share * (values[index + 1] - values[index]);
-  endfunction
-
-  task automatic prepare();
-    read_parameters();
-    vref = at_temperature($sformatf("vref_%0d", code));
-    trip = at_temperature($sformatf("trip_%0d", code));
-    boost_offset = at_temperature("boost_offset");
-    hysteresis = at_temperature("hysteresis");
-    delay_stop_ns = at_temperature("delay_stop") * 1e9;
-    delay_start_ns = at_temperature("delay_start") * 1e9;
-    transfer_delay_ns = at_temperature("transfer_delay") * 1e9;
-    depth_count = int'(lookup("depths"));
-    if (depth_count < 2 || depth_count > MAX_DEPTHS) $fatal(1, "model: %0d depths in the tables", depth_count);
-    for (int k = 0; k < depth_count; k++) begin
-      depth_grid[k] = lookup($sformatf("depth_%0d", k));
-      charge_weak[k] = at_temperature($sformatf("charge_weak_%0d", k));
-      charge_strong[k] = at_temperature($sformatf("charge_strong_%0d", k));
-      capacitance[k] = at_temperature($sformatf("capacitance_%0d", k));
-      leakage[k] = at_temperature($sformatf("leakage_%0d", k), 1);
-      if (k > 0 && depth_grid[k] <= depth_grid[k - 1]) $fatal(1, "model: depths must rise");
-      if (capacitance[k] <= 0.0) $fatal(1, "model: capacitance at depth %g is not positive", depth_grid[k]);
-    end
-  endtask
-
-  // Sense: the comparator stops the pump at the trip, BOOST moves it shallow
-  function automatic real stop_level();
-    return boost ? trip - boost_offset : trip;
-  endfunction
-
-  // Sense: the pump restarts one hysteresis shallower
-  function automatic real start_level();
-    return stop_level() - hysteresis;
-  endfunction
-
-  // Well: dV/dt = -(I_leak(V, T) + I_load) / C(V, T)
-  function automatic real relaxation(real where);
-    return (at_depth(leakage, where) + load_a) / at_depth(capacitance, where);
-  endfunction
-
-  // Pump: dV = Q(V, T) / C(V, T) per transfer, the strong half only under BOOST
-  function automatic real transfer_step(real where);
-    real charge;
-    charge = at_depth(charge_weak, where);
-    if (boost) charge += at_depth(charge_strong, where);
-    return charge / at_depth(capacitance, where);
-  endfunction
-
-  // Record a pump stop and the extremes of the cycle it closes
-  task automatic record_stop(real now_ns);
-    if (boost) begin
-      boost_stop_depth = depth;
-      boost = 0;
-    end else if (first_regulated < 0) begin
-      first_regulated = stop_time_ns.size();
-      $display("first_stop_v = %.6f", depth);
-    end
-    stop_time_ns.push_back(now_ns);
-    stop_area.push_back(area);
-    cycle_low.push_back(low_since_stop);
-    cycle_high.push_back(high_since_stop);
-    low_since_stop = depth;
-    high_since_stop = depth;
-  endtask
 
   // Start the run
   initial begin
@@ -219,29 +66,16 @@ module wwb_model;
     decimate_ns = option_real("decimate", 1000.0);
     cycles_wanted = option_int("cycles", 0);
 
-    prepare();
-    depth = start_depth;
-    boost = boost_at_start != 0;
-    decision = depth < start_level();
-    pump_req = decision;
-    area = 0.0;
-    low_since_stop = depth;
-    high_since_stop = depth;
-    first_regulated = -1;
-    boost_stop_depth = -1.0;
-    wave = 0;
-    if (wave_file != "") begin
-      wave = $fopen(wave_file, "w");
-      if (wave == 0) $fatal(1, "model: can't write %s", wave_file);
-      $fdisplay(wave, "time_us,depth_v,pump_req,boost");
-    end
-    next_sample_ns = 0.0;
+    plant.prepare(parameter_file, code, temp_c);
+    applied_code = code[4:0];
+    plant.set_state(load_a, start_depth, boost_at_start != 0, 1, step_ns);
+    if (wave_file != "") plant.open_wave(wave_file, decimate_ns);
     $display("model: code %0d, %.1f C, load %.3g A", code, temp_c, load_a);
-    $display("vref_v = %.6f", vref);
-    $display("trip_v = %.6f", trip);
-    $display("hysteresis_mv = %.4f", hysteresis * 1e3);
-    $display("leakage_na = %.5f", at_depth(leakage, trip) * 1e9);
-    ready = 1;
+    $display("vref_v = %.6f", plant.vref);
+    $display("trip_v = %.6f", plant.trip);
+    $display("hysteresis_mv = %.4f", plant.hysteresis * 1e3);
+    $display("leakage_na = %.5f", plant.leakage_at(plant.trip) * 1e9);
+    plant.start();
 
     #(duration_us * 1e3);
     finish_run();
@@ -250,85 +84,42 @@ module wwb_model;
   // 1 MHz clock, first rising edge at 0.5 us
   always #(HALF_PERIOD_NS) clk = ~clk;
 
-  // Integrate the well between transfers
-  always begin
-    real now_ns;
-    wait (ready);
-    #(step_ns);
-    now_ns = $realtime;
-    area += depth * step_ns * 1e-9;
-    depth -= relaxation(depth) * step_ns * 1e-9;
-    if (depth < low_since_stop) low_since_stop = depth;
-    if (depth > high_since_stop) high_since_stop = depth;
-
-    // comparator with hysteresis at the well
-    if (decision && depth >= stop_level()) decision = 0;
-    else if (!decision && depth <= start_level()) decision = 1;
-
-    // Pass the decision to PUMP_REQ after the comparator delay. A decision reversed
-    // within the delay is dropped, as the comparator's output never gets there.
-    if (decision == pump_req) change_pending = 0;
-    else if (!change_pending) begin
-      change_pending = 1;
-      change_at_ns = now_ns + (decision ? delay_start_ns : delay_stop_ns);
-    end
-    if (change_pending && now_ns >= change_at_ns) begin
-      change_pending = 0;
-      pump_req = decision;
-      if (!pump_req) record_stop(now_ns);
-    end
-
-    if (wave != 0 && now_ns >= next_sample_ns) begin
-      $fdisplay(wave, "%.4f,%.6f,%0d,%0d", now_ns * 1e-3, depth, pump_req, boost);
-      next_sample_ns += decimate_ns;
-    end
-  end
-
-  // Clock gate: PUMP_REQ latched at either edge advances the pump by one transfer
-  always @(clk) begin
-    if (ready && $realtime > 0 && pump_req) begin
-      real step;
-      step = transfer_step(depth);
-      #(transfer_delay_ns);
-      depth += step;
-      if (depth > high_since_stop) high_since_stop = depth;
-      transfers++;
-    end
-  end
-
   // Figures over whole limit cycles from the first stop with BOOST low
   task automatic finish_run();
+    int first;
     int last;
     int cycles;
     real window_ns;
     real mean;
     real low;
     real high;
-    if (wave != 0) $fclose(wave);
-    $display("final_depth_v = %.6f", depth);
-    $display("transfers = %0d", transfers);
-    $display("stops = %0d", stop_time_ns.size());
-    if (boost_stop_depth >= 0.0) $display("boost_stop_v = %.6f", boost_stop_depth);
-    if (first_regulated < 0 || stop_time_ns.size() - first_regulated < 2) begin
+    plant.close_wave();
+    first = plant.first_regulated;
+    if (first >= 0) $display("first_stop_v = %.6f", plant.first_stop_depth);
+    $display("final_depth_v = %.6f", plant.depth);
+    $display("transfers = %0d", plant.transfers);
+    $display("stops = %0d", plant.stop_time_ns.size());
+    if (plant.boost_stop_depth >= 0.0) $display("boost_stop_v = %.6f", plant.boost_stop_depth);
+    if (first < 0 || plant.stop_time_ns.size() - first < 2) begin
       $display("model: fewer than two pump stops with BOOST low, no limit cycle to measure");
       $finish;
     end else begin
-      last = stop_time_ns.size() - 1;
-      if (cycles_wanted > 0 && first_regulated + cycles_wanted < last) last = first_regulated + cycles_wanted;
-      cycles = last - first_regulated;
-      window_ns = stop_time_ns[last] - stop_time_ns[first_regulated];
-      mean = (stop_area[last] - stop_area[first_regulated]) / (window_ns * 1e-9);
-      low = cycle_low[first_regulated + 1];
-      high = cycle_high[first_regulated + 1];
-      for (int i = first_regulated + 2; i <= last; i++) begin
-        if (cycle_low[i] < low) low = cycle_low[i];
-        if (cycle_high[i] > high) high = cycle_high[i];
+      last = plant.stop_time_ns.size() - 1;
+      if (cycles_wanted > 0 && first + cycles_wanted < last) last = first + cycles_wanted;
+      cycles = last - first;
+      window_ns = plant.stop_time_ns[last] - plant.stop_time_ns[first];
+      mean = (plant.stop_area[last] - plant.stop_area[first]) / (window_ns * 1e-9);
+      low = plant.cycle_low[first + 1];
+      high = plant.cycle_high[first + 1];
+      for (int i = first + 2; i <= last; i++) begin
+        if (plant.cycle_low[i] < low) low = plant.cycle_low[i];
+        if (plant.cycle_high[i] > high) high = plant.cycle_high[i];
       end
       $display("cycles = %0d", cycles);
       $display("mean_depth_v = %.6f", mean);
       $display("ripple_mv = %.4f", (high - low) * 1e3);
       $display("period_us = %.4f", window_ns * 1e-3 / cycles);
-      $display("window_start_us = %.4f", stop_time_ns[first_regulated] * 1e-3);
+      $display("window_start_us = %.4f", plant.stop_time_ns[first] * 1e-3);
       $finish;
     end
   endtask

@@ -149,7 +149,8 @@ def executable(tmp_path_factory):
     print("test_model: building the model", flush=True)
     result = subprocess.run(["verilator", "--binary", "--timing", "-O2", "-Wno-ZERODLY",
                              "--top-module", "wwb_model", "--Mdir", str(folder / "obj"),
-                             "-o", "../wwb_model", str(ROOT / "model" / "wwb_model.sv")],
+                             "-o", "../wwb_model", str(ROOT / "model" / "wwb_model.sv"),
+                             str(ROOT / "model" / "wwb_plant.sv")],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder / "wwb_model"

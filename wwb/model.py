@@ -12,7 +12,7 @@ TARGET = 0.60
 LOAD = 50e-9
 UNLOADED_LONGEST = 1e-3
 BINARY = Path("build/model/wwb_model")
-SOURCES = [Path("model/wwb_model.sv")]
+SOURCES = [Path("model/wwb_model.sv"), Path("model/wwb_plant.sv")]
 
 
 @dataclass

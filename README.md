@@ -87,6 +87,7 @@ make layout  # draws the pump core into build/layout/wwb_pump.gds
 make ramps   # power-on at the 5 us and 1 ms ends of the VDD ramp range, tt and ss, outside CI
 make crossings  # the block benches and the system bench at the crossings of the ranges, outside CI
 make model  # builds the real-number model under Verilator into build/model/wwb_model
+make logic  # the control logic's bench around the model (Verilator) and its reset test (Icarus), in build/logic
 make records  # the model's long records into doc/records, outside CI
 make datasheet  # the datasheet's tables and plots from build/signoff, doc/records and build/ramps (RUNS="DIR ..." for other run folders)
 python3 -m wwb.trimcalc tests/cases/trimcalc_linear.csv --target -0.60  # the trim code nearest a well voltage
