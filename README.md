@@ -87,6 +87,7 @@ make layout  # draws the pump core into build/layout/wwb_pump.gds
 make ramps   # power-on at the 5 us and 1 ms ends of the VDD ramp range, tt and ss, outside CI
 make crossings  # the block benches and the system bench at the crossings of the ranges, outside CI
 make model  # builds the real-number model under Verilator into build/model/wwb_model
+make logic  # the control logic's bench around the model (Verilator) and its reset test (Icarus), in build/logic
 make records  # the model's long records into doc/records, outside CI
 make flow   # the control logic through the stock OpenROAD flow into build/flow, with the routed netlist build/flow/wwb_ctrl.v
 make flow-picture  # the routed control logic's picture, doc/layout_ctrl.png, from the last make flow
