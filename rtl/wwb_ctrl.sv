@@ -27,7 +27,13 @@ module wwb_ctrl (
   logic       differs;
   logic       deeper;
   logic       busy;
+  logic       far;
   logic       stopped;
+
+  // BOOST moves the trip about 60 mV shallow, four steps of the trim DAC. A deeper move with
+  // no more than that still to go runs on the weak half, because under BOOST the comparator
+  // would hold the pump off until leakage had lifted the well past the offset.
+  localparam logic [4:0] BOOST_CODES = 5'd4;
 
   // Hold everything in reset while EN or REF_OK is low. Only these two flops run on the
   // free clock; their output releases the rest one to two cycles after both are high.
@@ -51,6 +57,7 @@ module wwb_ctrl (
   assign differs = applied != trim;
   assign deeper = trim > applied;
   assign busy = differs | (dwell != 4'd0);
+  assign far = deeper && (trim - applied > BOOST_CODES);
 
   // a pump stop: PUMP_REQ seen falling after its synchroniser
   assign stopped = request_sync[2] & ~request_sync[1];
@@ -77,7 +84,7 @@ module wwb_ctrl (
       end else if (differs) begin
         applied <= deeper ? applied + 5'd1 : applied - 5'd1;
         dwell <= 4'd1;
-        deepen <= deeper;
+        deepen <= far;
       end else begin
         deepen <= 1'b0;
       end

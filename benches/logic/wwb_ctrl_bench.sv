@@ -6,6 +6,7 @@ module wwb_ctrl_bench;
 
   localparam real HALF_PERIOD_NS = 500.0;
   localparam int DWELL_CYCLES = 16;
+  localparam int BOOST_CODES = 4;
   localparam int RELEASE_CYCLES = 4;
   localparam int NO_MOVE = 1000;
   localparam real READY_AFTER_STOP_NS = 3500.0;
@@ -63,6 +64,7 @@ module wwb_ctrl_bench;
   bit previous_ready = 0;
   int since_move = NO_MOVE;
   int last_direction = 0;
+  int move_distance = 0;
   int range_low;
   int range_high;
   int deadline_cycle = 0;
@@ -112,6 +114,7 @@ module wwb_ctrl_bench;
   function automatic void forget_steps();
     since_move = NO_MOVE;
     last_direction = 0;
+    move_distance = 0;
     range_low = int'(trim);
     range_high = int'(trim);
     deadline_open = 0;
@@ -197,6 +200,7 @@ module wwb_ctrl_bench;
         if (since_move + 1 < DWELL_CYCLES)
           fail($sformatf("code moved to %0d only %0d cycles after the last move", code, since_move + 1));
         last_direction = step > 0 ? 1 : -1;
+        move_distance = int'(previous_trim) - int'(previous_code);
         since_move = 0;
         case_moves++;
         expect_ready_at_ns = 0.0;
@@ -230,8 +234,8 @@ module wwb_ctrl_bench;
         expect_ready_at_ns = 0.0;
       end
 
-      // DEEPEN from the edge of a deeper move to the end of its dwell
-      expect_deepen = last_direction == 1 && since_move < DWELL_CYCLES;
+      // DEEPEN from the edge of a deeper move with more than BOOST_CODES to go to the end of its dwell
+      expect_deepen = last_direction == 1 && move_distance > BOOST_CODES && since_move < DWELL_CYCLES;
       check_level(DEEPEN_HIGH, deepen && !expect_deepen,
                   $sformatf("DEEPEN high with no deeper step under way (code %0d, TRIM %0d)", code, trim));
       check_level(DEEPEN_LOW, !deepen && expect_deepen,
