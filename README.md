@@ -117,22 +117,37 @@ The trim calculator (`wwb/trimcalc.py`) chooses a code from a table that you mea
 
 The code whose level lies nearest the target is chosen, and a target exactly halfway between two levels gets the shallower code. The calculator exits with status 2 and a one-line message on stderr for a target outside the span, a target more than half a step beyond code 0 or code 31 of the table, and a garbled table (a missing, repeated or unknown code, a depth that is not a finite positive number, depths that do not rise with the code, a wrong header, an empty or missing file). Benches can call `load_table` and `choose`, which raise `TrimError` in the same cases.
 
+## Control logic
+
+The control logic (`rtl/wwb_ctrl.sv`, synthesisable SystemVerilog on sky130_fd_sc_hd) sits between the TRIM pins and the reference, and tells the SoC when the well is in regulation. Two flops on the free-running CLK form a release synchroniser, which is cleared asynchronously while EN or REF_OK is low. Every other flop is reset by the synchroniser's output and clocked through the kit clock gate (sky130_fd_sc_hd__dlclkp_1), which runs only until READY has risen and while a step is under way.
+
+| Signal | Function |
+|---|---|
+| CODE[4:0] | applied code into the reference. It is TRIM itself while the logic is held in reset, and TRIM is loaded into it at the first gated edge after release, so the reference has settled at the requested code before the pump starts |
+| step | a later TRIM change moves CODE one LSB toward TRIM, and 16 CLK cycles of dwell follow each move, so no code outside the old and new request reaches the reference |
+| DEEPEN | raised by a deeper move with more than four codes still to go, and held to the end of that move's dwell. It sets the clock gate's BOOST latch, so both pump halves run. Smaller deeper steps run on the weak half, because BOOST moves the trip about 60 mV (four steps) shallow and the comparator would otherwise hold the pump off until leakage lifted the well |
+| READY | rises at the first pump stop with BOOST low once CODE equals TRIM and the dwell is over (PUMP_REQ and BOOST pass two-flop synchronisers), falls at the first edge after a TRIM change, and falls at once with EN or REF_OK |
+
+TRIM must be driven from the CLK domain (changed after a rising edge). EN, REF_OK, PUMP_REQ and BOOST are asynchronous. A step toward a shallower code is slow, because only leakage lifts the well, so READY then stays low for up to milliseconds. READY also waits for a whole limit cycle after the dwell, because only a stop at the final code counts.
+
+The command bench `logic` (`wwb/logic.py`, `make logic`) runs two checks. The self-checking bench `benches/logic/wwb_ctrl_bench.sv` runs the logic with the kit's Verilog model of its clock gate around the model's plant (`model/wwb_plant.sv`, with the tt parameters in `tests/cases/model_parameters_tt.txt`) under Verilator, for seeds 1, 2 and 3. Its 21 cases cover power-on at several codes, one-code and multi-code steps in both directions, a step reversed while it runs, a random walk of TRIM, steps with 400 nA of load, a TRIM change inside the release window, REF_OK and EN dropped during a step and EN toggled at random phases of CLK, each with its expected codes, READY and DEEPEN checked every cycle. It prints `failures`. The reset test `benches/logic/wwb_ctrl_reset.sv` runs seven copies of the logic in Icarus, one from unknown flop states and six from random states of fixed seeds, powers them on with EN high and REF_OK low, raises REF_OK and cycles EN, and counts every unknown output bit in `reset_unknowns`. The bench takes about 32 s. The planted fault `tests/faults/dwell_count_short.patch` starts the dwell counter one count late, so moves come 15 cycles apart, and the bench then reports 216 failures.
+
 ## Control logic layout
 
 The control logic `rtl/wwb_ctrl.sv` goes through the stock OpenROAD flow at `$FLOW_HOME` on the sky130hd platform, from Yosys synthesis to the final routed database, with the settings in `flow/config.mk` and the constraints in `flow/wwb_ctrl.sdc`. The script `wwb/flow.py` runs the flow's make targets from synth to finish on two cores in the folder you give it, and stops before `make lvs`. It then times the routed netlist with its extracted parasitics in OpenSTA (`flow/timing.tcl`), one session for each Liberty view with only that view loaded, the SDC and a derate of 5% early and late. It also counts the detailed router's DRC violations, the antenna violations and the slew, capacitance and fanout violations at each view. The command bench `flow` runs it for the rows flow_violations, flow_setup and flow_hold. `make flow` runs it into `build/flow` and leaves the routed netlist with power pins and every fill and tap cell in `build/flow/wwb_ctrl.v`, for the transistor-level simulation.
 
 The flow repairs timing at ss, 100 C, 1.60 V and at ff, -40 C, 1.95 V. The kit has no view at 0 or 70 C and none at 1.98 V, and at these supplies the cells' delays do not all move the same way with temperature, so the sign-off timing also checks ss at -40 C and ff at 100 C. The tree is built only for the gated clock, from clkbuf_1, and CLK drives the release synchroniser and the kit clock gate (`clock_gate`, sky130_fd_sc_hd__dlclkp_1) straight from the port, because every buffer on the free-running clock draws current at 1 MHz all the time. EN, REF_OK, PUMP_REQ and BOOST are false paths into their synchronisers, CODE and DEEPEN are false paths to their asynchronous consumers, and TRIM and READY are timed against CLK with 200 ns of delay outside the block.
 
-In `signoff sim signoff/wetwell.toml flow --corner tt` on this machine the run took 1.9 minutes and gave these figures:
+`make flow` on this machine, on the logic of this version, took 1.7 minutes and gave these figures:
 
 | View | Worst setup slack | Worst hold slack |
 |---|---|---|
-| ss, 100 C, 1.60 V | 791.18 ns | 0.845 ns |
-| ff, -40 C, 1.95 V | 797.25 ns | 0.098 ns |
-| ss, -40 C, 1.60 V | 790.69 ns | 0.501 ns |
-| ff, 100 C, 1.95 V | 797.18 ns | 0.112 ns |
+| ss, 100 C, 1.60 V | 791.22 ns | 0.710 ns |
+| ff, -40 C, 1.95 V | 797.29 ns | 0.112 ns |
+| ss, -40 C, 1.60 V | 790.61 ns | 0.257 ns |
+| ff, 100 C, 1.95 V | 797.26 ns | 0.126 ns |
 
-There were no routing DRC, antenna, slew, capacitance or fanout violations. The block holds 140 cells of 1575 um2 on a die 54.8 um square, besides 216 fill and 30 tap cells. Of these, 20 are dfrtp_1 flops, 16 are port buffers and 24 are hold buffers (dlygate4sd3_1), most of them on TRIM, whose minimum input delay is zero. Three runs of the flow into fresh folders gave the same routed netlist, DEF and timing figures.
+There were no routing DRC, antenna, slew, capacitance or fanout violations. The flow reports 156 cells of 1658 um2, besides 217 fill and 31 tap cells. Of these, 20 are dfrtp_1 flops, 16 are port buffers (clkdlybuf4s15_1) and 28 are hold buffers (dlygate4sd3_1), most of them on TRIM, whose minimum input delay is zero. Three runs of an earlier version of the flow into fresh folders gave the same routed netlist, DEF and timing figures.
 
 ![control logic layout](doc/layout_ctrl.png)
 
@@ -148,6 +163,7 @@ Every bench is a plain ngspice deck in `benches/` or a command bench in `wwb/`, 
 | model | command bench: block runs for every model parameter, the model and a transistor-level regulated run with 50 nA added, with and without it | 14.3 min (3 corners, from single-corner runs on the tree of 056b33c) |
 | trimtemp | command bench: code search at 27 C, regulated mean at 0, 27 and 70 C | 73 min (3 corners, 40 of them at ss) |
 | flow | command bench: the control logic through the OpenROAD flow, then timing at four Liberty views | 1.9 min (no corners) |
+| logic | command bench: the control logic's bench around the model's plant (Verilator) and its reset test (Icarus) | 35 s (no corners) |
 | en_edge | EN dropped 5 ns after a CLK edge, three cases, device scan | 6.6 min (5 corners) |
 | supply | regulation with the array idle, well pre-charged | 9.8 min |
 | ripple | regulation with 50 nA added to the well, generator and well lump | 7.0 min (3 corners) |
