@@ -119,7 +119,7 @@ The code whose level lies nearest the target is chosen, and a target exactly hal
 
 ## Control logic
 
-The control logic (`rtl/wwb_ctrl.sv`, synthesisable SystemVerilog on sky130_fd_sc_hd) sits between the TRIM pins and the reference, and tells the SoC when the well is in regulation. Two flops on the free-running CLK form a release synchroniser, which is cleared asynchronously while EN or REF_OK is low. Every other flop is reset by the synchroniser's output and clocked through the kit clock gate (sky130_fd_sc_hd__dlclkp_1), which runs only until READY has risen and while a step is under way.
+The control logic (`rtl/wwb_ctrl.sv`, synthesisable SystemVerilog on sky130_fd_sc_hd) sits between the TRIM pins and the reference, and tells the SoC when the well is in regulation. In this version it is not yet part of `wwb_top`: the benches of the whole circuit still drive the reference from TRIM directly, and READY is not a port yet (item control-logic in `signoff/pending`). Two flops on the free-running CLK form a release synchroniser, which is cleared asynchronously while EN or REF_OK is low. Every other flop is reset by the synchroniser's output and clocked through the kit clock gate (sky130_fd_sc_hd__dlclkp_1), which runs only until READY has risen and while a step is under way.
 
 | Signal | Function |
 |---|---|
