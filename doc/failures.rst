@@ -450,3 +450,24 @@ the pump makes no transfer, even from a start with Q, QB and D set. The
 edge-select latch output LA is both the latch's feedback node and the driver
 of QN, and it flips as the latch closes. The clock gate is not changed yet,
 so the model's parameters at ss stop at 27 C (item clkgate-ss-hot).
+
+BOOST on every deeper step of the control logic
+-----------------------------------------------
+
+In the first cut of wwb_ctrl, every move toward a deeper code raised DEEPEN,
+which sets the clock gate's BOOST latch. BOOST also moves the trip about
+60 mV shallow, more than one 15 mV step, so on a short deeper step the
+comparator held the pump off until leakage had lifted the well past the
+offset. In the logic bench around the model's plant at tt, READY came
+2174 us after a one-code deeper step. DEEPEN is now raised only for a move
+with more than four codes still to go, and READY then comes 645 us after a
+one-code step, a whole limit cycle after the dwell (logic bench, model).
+
+Forward bias inside the kit clock gate
+--------------------------------------
+
+In a first cut of the whole circuit with the logic's gate netlist (not yet
+merged), system_forward read 0.524 V at tt against 0.270 V before, at a pfet
+stack node of sky130_fd_sc_hd__dlclkp_1. A deck of that cell alone, extracted
+from the kit's layout, shows the node 0.44 V above VDD on a GATE edge at tt.
+It is not mended yet (item control-logic).
