@@ -8,7 +8,7 @@ CONFIG := signoff/wetwell.toml
 SCANS := build/scan/system.inc build/scan/system.save.inc build/scan/pump_block.inc build/scan/en_edge.inc build/scan/en_edge.save.inc
 PATTERNS := array/pattern_t180.inc array/pattern_t180_check.inc array/pattern_idle.inc
 
-.PHONY: all gen layout model picture sim test pytest signoff pending ramps crossings datasheet clean ctrl-netlist \
+.PHONY: all gen layout model logic picture flow flow-picture sim test pytest signoff pending ramps crossings datasheet clean ctrl-netlist \
 	records records-params records-trimtemp records-ripple records-limit-cycle records-mismatch
 
 all: gen layout model
@@ -16,8 +16,13 @@ all: gen layout model
 # control logic: the routed gate netlist as a subcircuit of kit cells
 NETLIST ?= build/flow/wwb_ctrl.v
 
-ctrl-netlist:
-	$(PYTHON) -m wwb.gates $(NETLIST) --out cells/wwb_ctrl.sp
+build/ctrl/wwb_ctrl.sp: $(NETLIST) wwb/gates.py
+	mkdir -p build/ctrl
+	$(PYTHON) -m wwb.gates $(NETLIST) --out $@
+
+# renew the committed copy; signoff's rebuilt check compares it with build/ctrl/wwb_ctrl.sp
+ctrl-netlist: build/ctrl/wwb_ctrl.sp
+	cp $< cells/wwb_ctrl.sp
 
 # the logic's kit cells as signoff extracts them for the benches, for the scans and start states
 KIT_CELLS := $(shell sed -n 's/^X.* \(sky130_fd_sc_hd__[a-z0-9_]*\)$$/\1/p' cells/wwb_ctrl.sp | sort -u)
@@ -59,7 +64,7 @@ layout: build/layout/wwb_pump.gds
 
 # real-number model under Verilator
 VERILATOR ?= verilator
-MODEL_SOURCES := model/wwb_model.sv
+MODEL_SOURCES := model/wwb_model.sv model/wwb_plant.sv
 
 build/model/wwb_model: $(MODEL_SOURCES)
 	@mkdir -p build/model
@@ -68,15 +73,40 @@ build/model/wwb_model: $(MODEL_SOURCES)
 
 model: build/model/wwb_model
 
+# control logic: the bench around the model's plant (Verilator) and the reset test (Icarus), into build/logic
+logic:
+	$(PYTHON) -m wwb.logic
+
 # layout picture for the documents
 picture: build/layout/wwb_pump.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py build/layout/wwb_pump.gds doc/layout_pump.png
 
+# control logic through the stock OpenROAD flow; the routed netlist keeps fill and tap cells
+FLOW_SOURCES := rtl/wwb_ctrl.sv flow/config.mk flow/wwb_ctrl.sdc flow/post_cts.tcl flow/timing.tcl wwb/flow.py
+
+build/flow/wwb_ctrl.v: $(FLOW_SOURCES)
+	$(PYTHON) -m wwb.flow --work build/flow
+
+flow: build/flow/wwb_ctrl.v
+
+flow-picture: build/flow/wwb_ctrl.v flow/render.py
+	$(PYTHON_EXE) flow/render.py build/flow/results/sky130hd/wwb_ctrl/base/6_final.gds doc/layout_ctrl.png
+
 # whole circuit at typical: every bench simulates the drawn pump core, so the layout comes first
-# Both benches go in one call, because signoff sim exits non-zero on a missed row and make would
-# stop before the second bench.
+# The benches run side by side, one ngspice thread each. signoff sim exits non-zero on a missed
+# row, so each status is kept and the target fails once both have printed their figures.
+SIM_BENCHES := system supply
+
 sim: gen layout
-	$(SIGNOFF) sim $(CONFIG) system supply --corner tt
+	@mkdir -p build/sim
+	@for bench in $(SIM_BENCHES); do \
+	  ( echo "sim: $$bench at tt started"; status=0; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --out build/sim/$$bench > build/sim/$$bench.txt 2>&1 || status=$$?; \
+	    grep -h "^$$bench tt\|^row " build/sim/$$bench.txt || true; \
+	    echo "sim: $$bench ended with status $$status ($$(tail -n 1 build/sim/$$bench.txt))"; \
+	    echo $$status > build/sim/$$bench.status ) & \
+	done; wait; \
+	for bench in $(SIM_BENCHES); do test "$$(cat build/sim/$$bench.status)" = 0 || exit 1; done
 
 # power-on at both ends of the supported VDD ramp range, tt and ss side by side, outside CI
 RAMP_TIMES := 5e-6 1e-3
@@ -151,7 +181,7 @@ datasheet:
 	$(PYTHON) doc/datasheet.py $(RUNS) --ramps $(RAMPS)
 
 # every configuration in signoff/: the drawn pump alone, then the whole generator
-signoff: gen layout model
+signoff: gen layout model build/ctrl/wwb_ctrl.sp
 	@status=0; $(SIGNOFF) run signoff/pump.toml || status=$$?; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; exit $$status
 

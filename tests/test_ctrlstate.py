@@ -64,11 +64,17 @@ def test_ic_lines_with_parameters(kit_library):
 def test_unknown_register_fails(kit_library, tmp_path):
     path, _ = kit_library
     netlist = tmp_path / "wwb_ctrl.sp"
-    text = open("cells/wwb_ctrl.sp").read().replace(" loaded sky130_fd_sc_hd__dfrtp_1",
-                                                     " stray sky130_fd_sc_hd__dfrtp_1")
+    text = open("cells/wwb_ctrl.sp").read().replace("Xloaded__DFF_PN0_ ", "Xstray__DFF_PN0_ ")
     netlist.write_text(text)
     with pytest.raises(NetlistError, match="stray"):
         ctrlstate.ic_lines(netlist, [path], "xdut.xctrl", code=13)
+
+
+def test_register_is_named_by_its_instance():
+    # a flop whose output the flow buffered keeps its register's name in its instance
+    assert ctrlstate.register_of("Xready__DFFE_PN0P_", "net17") == "ready"
+    assert ctrlstate.register_of("Xapplied_0___DFFE_PN0P_", "applied_0_") == "applied_0_"
+    assert ctrlstate.register_of("X_123_", "loaded") == "loaded"
 
 
 def state_file(path, code, ready):

@@ -109,6 +109,16 @@ def master_nodes(name, cell, slave):
     return master, inverse.pop()
 
 
+REGISTER = re.compile(r"x(.+)__dff[a-z0-9_]*")
+
+
+def register_of(instance, net):
+    """Register that a flop holds: its instance is named for it by synthesis, as
+    Xapplied_0___DFFE_PN0P_, while its output net may be a buffer's input, as net16."""
+    match = REGISTER.fullmatch(instance.lower())
+    return match.group(1) if match else net
+
+
 def flops(ctrl, library, kind=FLOP, output="q"):
     """(instance, cell, output net) of every flop, or clock gate, of the logic's netlist."""
     found = []
@@ -141,9 +151,10 @@ def ic_lines(ctrl, library_files, instance, code=None):
     levels = regulating_levels()
     lines = []
     named = set()
-    for name, model, net in flops(ctrl, library):
+    for name, model, out in flops(ctrl, library):
+        net = register_of(name, out)
         if net not in levels:
-            raise NetlistError(f"{name}: flop output {net} is no register of the logic")
+            raise NetlistError(f"{name}: flop {net} is no register of the logic")
         named.add(net)
         level = levels[net]
         if level.startswith("code_bit") and code is not None:
