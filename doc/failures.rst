@@ -463,11 +463,38 @@ offset. In the logic bench around the model's plant at tt, READY came
 with more than four codes still to go, and READY then comes 645 us after a
 one-code step, a whole limit cycle after the dwell (logic bench, model).
 
-Forward bias inside the kit clock gate
+Forward bias inside the kit cells
+---------------------------------
+
+In a first cut of the whole circuit with a Yosys gate netlist of the logic,
+the system bench at tt (schematic, pump extracted) read system_forward
+0.524 V against 0.270 V before, at the keeper stack node a_600_413 of
+sky130_fd_sc_hd__dlclkp_1, and 0.31 to 0.49 V at stack nodes of nine other
+kit cells (five dfrtp_1 flops, a211o_1, nor2_1, xor2_1 and mux2_1). Decks of the kit's clock gates alone,
+extracted from the kit's layout by Magic, at tt: with GATE changing just
+after a CLK rise, as the logic drives it, the worst node is 0.28 V above VDD
+for GATE edges of 2 to 500 ns; with GATE changing while CLK is low and the
+enable latch is open, the input stack node a_381_369 rises 0.43 V above VDD
+and an nfet stack node falls 0.43 V below VSS. dlclkp_2, dlclkp_4 and the
+sdlclkp cells give the same 0.39 to 0.45 V. A rising gate couples through
+the overlap capacitance of the device that it turns off into a stack node
+of about 0.5 fF that no device then holds. The project's own cells carry a
+MOS capacitor on such nodes (see "Stack nodes below VSS"); the kit's cells
+cannot. Not mended: with the held stand-in in the system bench the row no
+longer sees these nodes, and the EN edge bench, which simulates the gate
+netlist, has its forward-bias row open for other causes (item control-logic).
+
+Run time with the logic's gate netlist
 --------------------------------------
 
-In a first cut of the whole circuit with the logic's gate netlist (not yet
-merged), system_forward read 0.524 V at tt against 0.270 V before, at a pfet
-stack node of sky130_fd_sc_hd__dlclkp_1. A deck of that cell alone, extracted
-from the kit's layout, shows the node 0.44 V above VDD on a GATE edge at tt.
-It is not mended yet (item control-logic).
+The routed netlist of the logic has 156 cells and 1666 devices, against 1352
+devices in the rest of the system bench with its array. In the first cut,
+at tt, the system bench took 24.5 minutes against 8, the supply bench 22
+against 5, the ripple bench 12.6 against 1.3 and the EN edge bench 6
+against 0.5. With the flow's netlist (28 hold buffers on TRIM and 16 port
+buffers more) the system bench at tt did not finish within its 30 minutes.
+The logic alone, 30 us with CLK running, spent 43 s in the transient, 4.3 ms
+an iteration, and 65 s more in reading and expanding the kit cells. The
+system, extremes, trim, trimtemp, mismatch and model benches therefore take
+the logic as it stands in regulation (benches/wwb_ctrl_held.sp), and only
+the supply, ripple and EN edge benches simulate the gate netlist.

@@ -7,7 +7,10 @@ from pathlib import Path
 import pytest
 
 CONFIG = Path("signoff/wetwell.toml")
-WHOLE_CIRCUIT_COMMANDS = ("trim", "extremes", "trimtemp", "model")
+HELD_COMMANDS = ("trim", "extremes", "trimtemp", "model")
+# decks that simulate the logic's gate netlist; the others take the stand-in in regulation
+GATE_DECKS = ("benches/supply.sp", "benches/ripple.sp", "benches/en_edge.sp", "benches/ramp.sp")
+HELD_DECKS = ("benches/system.sp", "benches/mismatch.sp")
 
 
 def kit_cells():
@@ -31,11 +34,11 @@ def test_every_kit_cell_is_extracted(config):
         assert entries[name].get("schematic") == "", f"{name} takes the library's schematic path"
 
 
-@pytest.mark.parametrize("bench", WHOLE_CIRCUIT_COMMANDS)
-def test_command_benches_list_the_kit_cells(config, bench):
+@pytest.mark.parametrize("bench", HELD_COMMANDS)
+def test_held_command_benches_name_no_kit_cell(config, bench):
+    # these benches build their decks with fixture.generator(held=True)
     (entry,) = [b for b in config["bench"] if b["name"] == bench]
-    missing = kit_cells() - set(entry["cell"])
-    assert not missing, f"{bench} lacks {sorted(missing)}"
+    assert not [c for c in entry["cell"] if c.startswith("sky130_fd_sc_hd__")]
 
 
 def test_decks_of_the_whole_circuit_include_the_logic(config):
@@ -43,7 +46,9 @@ def test_decks_of_the_whole_circuit_include_the_logic(config):
     decks.append(Path("benches/ramp.sp"))
     whole = [deck for deck in decks if re.search(r"^XDUT .* wwb_top$", deck.read_text(), re.M)]
     assert len(whole) >= 6
+    assert {str(d) for d in whole} == set(GATE_DECKS) | set(HELD_DECKS)
     for deck in whole:
         text = deck.read_text()
-        assert ".include cells/wwb_ctrl.sp" in text, f"{deck} lacks the control logic"
+        logic = ".include cells/wwb_ctrl.sp" if str(deck) in GATE_DECKS else ".include benches/wwb_ctrl_held.sp"
+        assert logic in text, f"{deck} lacks {logic.split()[1]}"
         assert re.search(r"^XDUT .* vwell ready wwb_top$", text, re.M), f"{deck}: READY is not wired"

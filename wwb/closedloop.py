@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from wwb import ctrlstate, fixture, measure, spice
+from wwb import fixture, measure, spice
 
 NODES = ["well", "vdd", "request", "boost"]
 
@@ -16,25 +16,22 @@ class Regulation:
     stops: int
 
 
-def body(code, start_depth, stop_time, load=None, logic=()):
-    """Deck body of a regulated run; logic holds the .ic lines of the control logic's flops."""
+def body(code, start_depth, stop_time, load=None):
     lines = ["VDD vdd 0 {vdd}"]
     lines += fixture.clock_and_enable()
     lines += fixture.trim_drivers(code)
-    lines += fixture.generator() + [fixture.WELL_LUMP]
+    lines += fixture.generator(held=True) + [fixture.WELL_LUMP]
     if load:
         lines.append(f"ILOAD vwell 0 -{load:g}")
     lines += [
         f".ic v(vwell)={-start_depth:.4f}",
     ]
-    lines += fixture.REGULATING + list(logic)
+    lines += fixture.REGULATING
     lines += [
         ".control",
         "save v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)",
-        f"save {ctrlstate.STATE_VECTORS}",
         f"tran 10n {stop_time:.4e} 0 50n",
         "wrdata regulated.txt v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost)",
-        f"wrdata ctrl.txt {ctrlstate.STATE_VECTORS}",
         ".endc",
     ]
     return "\n".join(lines)
@@ -42,9 +39,8 @@ def body(code, start_depth, stop_time, load=None, logic=()):
 
 def job(setup, name, code, start_depth, stop_time, temp=None, load=None):
     """(name, deck text) of one regulated run."""
-    logic = ctrlstate.regulating(setup, code)
     text = spice.deck(setup, f"regulated run at code {code}",
-                      body(code, start_depth, stop_time, load, logic), temp)
+                      body(code, start_depth, stop_time, load), temp)
     return name, text
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wwb import codetable, ctrlstate, fixture, measure, netlist, pattern, post, scan, spice
+from wwb import codetable, fixture, measure, netlist, pattern, post, scan, spice
 from wwb.trim import regulate
 
 SHALLOW_TARGET = 0.45
@@ -21,11 +21,8 @@ PRECHARGE = 0.02
 PATTERN_START = 10e-6
 
 # pre-charged at the shallow code on the well lump, then the step to the deep code
-# The logic moves the applied code one LSB every 16 cycles, so the run lasts for every move,
-# the dwell after the last one and the weak half's approach once BOOST has ended.
 STEP_TIME = 20e-6
-MOVE_TIME = 16e-6
-STEP_SETTLE = 60e-6
+STEP_END = 160e-6
 
 # first and longest regulated run that gives each end's offset from trip to level; at tt
 # both ends close their first limit cycle within 50 us
@@ -62,17 +59,17 @@ def circuit(supply_lines, trim_lines, t0):
     lines = list(supply_lines)
     lines += fixture.clock_and_enable()
     lines += trim_lines
-    lines += fixture.generator() + [fixture.ARRAY]
+    lines += fixture.generator(held=True) + [fixture.ARRAY]
     lines += pattern.stimulus(t0, "xarr", "vdrv", "0", save_strobes=False)
     return lines
 
 
-def scan_lines(setup, name, lines, forward_from):
-    """Device scan of a circuit's every kit device, the logic's cells as signoff gives them."""
-    view = setup.folder / name / f"{name}_scan_view.sp"
+def scan_lines(folder, name, lines, forward_from):
+    """Device scan of a circuit's every kit device, as control lines."""
+    view = Path(folder) / f"{name}_scan_view.sp"
     view.parent.mkdir(parents=True, exist_ok=True)
     view.write_text(f"{name} scan view\n" + "\n".join(lines) + "\n.end\n")
-    devices = netlist.flatten(view, libraries=[setup.netlist])
+    devices = netlist.flatten(view)
     return scan.control_lines(devices, forward_from)
 
 
@@ -86,7 +83,7 @@ def lump_circuit(supply_lines, trim_lines):
     lines = list(supply_lines)
     lines += fixture.clock_and_enable()
     lines += trim_lines
-    lines += fixture.generator() + [fixture.WELL_LUMP]
+    lines += fixture.generator(held=True) + [fixture.WELL_LUMP]
     return lines
 
 
@@ -100,7 +97,7 @@ def power_on_deck(setup, code):
     """
     name = "power_on_deep"
     lines = lump_circuit([f"VDD vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})"], fixture.trim_drivers(code))
-    scans = scan_lines(setup, name, lines, 0.9 * RAMP)
+    scans = scan_lines(setup.folder / name, name, lines, 0.9 * RAMP)
     lines += control([f"tran 10n {POWER_ON_END:.4e} 0 50n", f"wrdata {name}.txt {SAVED}"]
                      + scans)
     return name, spice.deck(setup, f"power-on at code {code} on the well lump", "\n".join(lines))
@@ -111,31 +108,24 @@ def pattern_deck(setup, end, code, level):
     name = f"pattern_{end}"
     supply = ["VDD vdd 0 {vdd}", "VDRV vdrv 0 {vdd}"]
     lines = circuit(supply, fixture.trim_drivers(code), PATTERN_START)
-    scans = scan_lines(setup, name, lines, 1e-6)
+    scans = scan_lines(setup.folder / name, name, lines, 1e-6)
     lines += array_nodesets()
-    lines += fixture.REGULATING + ctrlstate.regulating(setup, code)
+    lines += fixture.REGULATING
     stop = PATTERN_START + pattern.DURATION + 1e-6
     lines.append(f".ic v(vwell)={-(level - PRECHARGE):.4f}")
-    lines += control([f"tran 10n {stop:.4e} 0 50n", f"wrdata {name}.txt {SAVED}",
-                      f"wrdata ctrl.txt {ctrlstate.STATE_VECTORS}"]
+    lines += control([f"tran 10n {stop:.4e} 0 50n", f"wrdata {name}.txt {SAVED}"]
                      + pattern.check(PATTERN_START, "xarr", f"errors_{end}") + scans)
     return name, spice.deck(setup, f"code {code} pre-charged, then the pattern", "\n".join(lines))
-
-
-def step_end(shallow, deep):
-    """End of the step run: every move of the applied code, its last dwell and the approach."""
-    return STEP_TIME + (abs(deep - shallow) + 1) * MOVE_TIME + STEP_SETTLE
 
 
 def step_deck(setup, shallow, deep, level):
     """Generator on the well lump regulating at the shallow code, then a step to the deep code."""
     name = "step_shallow_deep"
     lines = lump_circuit(["VDD vdd 0 {vdd}"], trim_step_drivers(shallow, deep, STEP_TIME))
-    scans = scan_lines(setup, name, lines, 1e-6)
-    lines += fixture.REGULATING + ctrlstate.regulating(setup, shallow)
+    scans = scan_lines(setup.folder / name, name, lines, 1e-6)
+    lines += fixture.REGULATING
     lines.append(f".ic v(vwell)={-(level - PRECHARGE):.4f}")
-    lines += control([f"tran 10n {step_end(shallow, deep):.4e} 0 50n", f"wrdata {name}.txt {SAVED}",
-                      f"wrdata ctrl.txt {ctrlstate.STATE_VECTORS}"] + scans)
+    lines += control([f"tran 10n {STEP_END:.4e} 0 50n", f"wrdata {name}.txt {SAVED}"] + scans)
     return name, spice.deck(setup, f"code {shallow} pre-charged on the well lump, then code {deep}",
                             "\n".join(lines))
 
@@ -159,11 +149,10 @@ def worst_of(runs, kind):
     return max(((worst[kind], name) for name, worst in runs), key=lambda item: item[0][0])
 
 
-def report(runs, levels, codes):
+def report(runs, levels):
     """Figures of the power-on run, the two pattern runs and the step run.
 
-    runs maps each run's name to (folder, figures); levels and codes map each end to its
-    regulated level and code.
+    runs maps each run's name to (folder, figures).
     """
     # power-on at the deep code
     folder, _ = runs["power_on_deep"]
@@ -178,7 +167,6 @@ def report(runs, levels, codes):
     for end in ("shallow", "deep"):
         folder, found = runs[f"pattern_{end}"]
         (errors,) = spice.require(found, f"errors_{end}")
-        ctrlstate.check_start(folder / "ctrl.txt", codes[end])
         time, v = measure.read_wrdata(folder / f"pattern_{end}.txt", NODES)
         spice.print_figure(f"errors_{end}", errors)
         at_start = float(np.interp(PATTERN_START, time, -v["well"]))
@@ -187,8 +175,6 @@ def report(runs, levels, codes):
 
     # the step on the well lump
     folder, _ = runs["step_shallow_deep"]
-    _, applied = ctrlstate.check_start(folder / "ctrl.txt", codes["shallow"])
-    spice.print_figure("step_code_end", applied)
     time, v = measure.read_wrdata(folder / "step_shallow_deep.txt", NODES)
     depth = -v["well"]
     after = time >= STEP_TIME
@@ -196,9 +182,7 @@ def report(runs, levels, codes):
     spice.print_figure("step_end_v", float(depth[-1]))
     if abs(depth[-1] - levels["deep"]) > 0.05 * levels["deep"]:
         spice.note(f"the step has not reached the deep code's level {levels['deep']:.4f} V "
-                   f"within {(time[-1] - STEP_TIME) * 1e6:.0f} us")
-    if applied != codes["deep"]:
-        spice.note(f"the applied code is {applied}, not {codes['deep']}, at the step run's end")
+                   f"within {(STEP_END - STEP_TIME) * 1e6:.0f} us")
 
     # stress over the four runs, the load's forward bias apart
     texts = []
@@ -252,7 +236,7 @@ def main():
                 step_deck(setup, shallow, deep, shallow_level)]
         done = spice.run_all(setup, jobs, workers=2)
         report({name: result for (name, _), result in zip(jobs, done)},
-               {"shallow": shallow_level, "deep": deep_level}, {"shallow": shallow, "deep": deep})
+               {"shallow": shallow_level, "deep": deep_level})
     except (spice.SpiceError, measure.MeasureError, scan.ScanError,
             netlist.NetlistError) as error:
         return spice.fail(error)

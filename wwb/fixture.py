@@ -73,10 +73,15 @@ REGULATING = [".ic v(xdut.xgate.dly)={vdd}",
 TOP = "XDUT vdd 0 clk en t4 t3 t2 t1 t0 vwell ready wwb_top"
 
 
-def generator():
-    """The generator's cells and instance, READY loaded by a minimum inverter."""
+def generator(held=False):
+    """The generator's cells and instance, READY loaded by a minimum inverter.
+
+    held puts benches/wwb_ctrl_held.sp, the logic as it stands in regulation, in place of
+    the gate netlist, for the long regulated runs (see that file).
+    """
+    ctrl = "$ROOT/benches/wwb_ctrl_held.sp" if held else "$ROOT/cells/wwb_ctrl.sp"
     lines = [".include $ROOT/cells/wwb_top.sp", ".include $ROOT/cells/wwb_pump.sp",
-             ".include $ROOT/cells/wwb_ctrl.sp", TOP]
+             f".include {ctrl}", TOP]
     return lines + inverter("RD", "ready_b", "ready")
 ARRAY = ("XARR vdd 0 vwell xarr_wwla xarr_wwlr xarr_rwla xarr_foota xarr_preb xarr_wea "
          "xarr_da\n+ xarr_wer xarr_de xarr_do xarr_rda wwb_array")

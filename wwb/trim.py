@@ -2,7 +2,7 @@
 
 import sys
 
-from wwb import closedloop, codetable, ctrlstate, measure, spice
+from wwb import closedloop, codetable, measure, spice
 
 NOMINAL_DEPTH = 0.60
 START_SHALLOW = 0.02
@@ -23,7 +23,6 @@ def regulate(setup, name, code, level, temp=None, load=None, longest=LONGEST_RUN
         tag = f"{name}_{stop_time * 1e6:.0f}us"
         folder, _ = spice.run(setup, tag, closedloop.job(
             setup, tag, code, level - START_SHALLOW, stop_time, temp, load)[1])
-        ctrlstate.check_start(folder / "ctrl.txt", code)
         try:
             return closedloop.regulation(folder)
         except measure.MeasureError as error:

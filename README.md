@@ -8,7 +8,7 @@ wetwell-bias is SKY130 hard IP that holds the isolated p-well under the NMOS of 
                  \--REF_OK--------------------------------------------------- -/----------------> wwb_clamp (VWELL to VSS while EN or REF_OK is low)
 ```
 
-Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) enters every whole-circuit bench as its gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, keeps BOOST set through the clock gate's DEEPEN input while it steps deeper, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
+Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) is part of `wwb_top`. The supply, ripple and EN edge benches simulate it as the flow's routed gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. The system, extremes, trim, trimtemp, mismatch and model benches take a stand-in of the logic as it stands in regulation (`benches/wwb_ctrl_held.sp`: CODE equal to TRIM, DEEPEN low, READY high), because the logic's 1666 kit devices make a bench about three times slower and the system bench at tt did not finish in 30 minutes with them (item control-logic in `signoff/pending`). It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, keeps BOOST set through the clock gate's DEEPEN input while it steps deeper, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
 
 ![pump core layout](doc/layout_pump.png)
 
@@ -85,7 +85,7 @@ On a fresh machine:
 make sim     # the whole circuit at typical: settled depth, settle time, read errors, then the supply current
 make test    # what CI runs: the pytest suite, signoff run of signoff/pump.toml and signoff/wetwell.toml, then signoff/pending
 make layout  # draws the pump core into build/layout/wwb_pump.gds
-make ctrl-netlist NETLIST=build/flow/wwb_ctrl.v  # the control logic's gate netlist into cells/wwb_ctrl.sp
+make ctrl-netlist  # the routed netlist of make flow converted into cells/wwb_ctrl.sp, which signoff compares with its own conversion
 make ramps   # power-on at the 5 us and 1 ms ends of the VDD ramp range, tt and ss, outside CI
 make crossings  # the block benches and the system bench at the crossings of the ranges, outside CI
 make model  # builds the real-number model under Verilator into build/model/wwb_model
@@ -121,7 +121,7 @@ The code whose level lies nearest the target is chosen, and a target exactly hal
 
 ## Control logic
 
-The control logic (`rtl/wwb_ctrl.sv`, synthesisable SystemVerilog on sky130_fd_sc_hd) sits between the TRIM pins and the reference, and tells the SoC when the well is in regulation. In this version it is not yet part of `wwb_top`: the benches of the whole circuit still drive the reference from TRIM directly, and READY is not a port yet (item control-logic in `signoff/pending`). Two flops on the free-running CLK form a release synchroniser, which is cleared asynchronously while EN or REF_OK is low. Every other flop is reset by the synchroniser's output and clocked through the kit clock gate (sky130_fd_sc_hd__dlclkp_1), which runs only until READY has risen and while a step is under way.
+The control logic (`rtl/wwb_ctrl.sv`, synthesisable SystemVerilog on sky130_fd_sc_hd) sits between the TRIM pins and the reference, and tells the SoC when the well is in regulation. It is part of `wwb_top`: its CODE drives the reference, its DEEPEN holds the clock gate's BOOST latch set while it steps deeper, and READY is a port. Two flops on the free-running CLK form a release synchroniser, which is cleared asynchronously while EN or REF_OK is low. Every other flop is reset by the synchroniser's output and clocked through the kit clock gate (sky130_fd_sc_hd__dlclkp_1), which runs only until READY has risen and while a step is under way.
 
 | Signal | Function |
 |---|---|
