@@ -2,10 +2,12 @@
 *
 * Released, loaded and idle, the logic drives CODE with the code it loaded from TRIM, holds
 * DEEPEN low and READY high, and its gated clock is stopped; only its synchroniser's CLK load
-* is missing here. The trim, trimtemp, model, mismatch and extremes benches use this stand-in,
-* because the logic's 1666 kit devices at transistor level triple their run time; the system,
-* supply, ripple and EN edge benches simulate the flow's gate netlist (cells/wwb_ctrl.sp).
-* A code step in these benches therefore reaches the reference at once, not one LSB at a time.
+* is missing here. The system, trim, trimtemp, model, mismatch and extremes benches use this
+* stand-in, because the logic's 1852 kit devices at transistor level about triple a bench's run
+* time; the supply, ripple and EN edge benches simulate the flow's gate netlist
+* (cells/wwb_ctrl.sp). In these benches CODE is TRIM from the start, so power-on does not wait
+* for the logic's release and load, and a code step reaches the reference at once, not one LSB
+* at a time.
 
 .subckt wwb_ctrl CLK EN REF_OK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PUMP_REQ BOOST CODE4 CODE3 CODE2 CODE1 CODE0 DEEPEN READY VDD VSS
 VC4 CODE4 TRIM4 0

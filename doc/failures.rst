@@ -487,14 +487,45 @@ netlist, has its forward-bias row open for other causes (item control-logic).
 Run time with the logic's gate netlist
 --------------------------------------
 
-The routed netlist of the logic has 156 cells and 1666 devices, against 1352
-devices in the rest of the system bench with its array. In the first cut,
-at tt, the system bench took 24.5 minutes against 8, the supply bench 22
-against 5, the ripple bench 12.6 against 1.3 and the EN edge bench 6
-against 0.5. With the flow's netlist (28 hold buffers on TRIM and 16 port
-buffers more) the system bench at tt did not finish within its 30 minutes.
-The logic alone, 30 us with CLK running, spent 43 s in the transient, 4.3 ms
-an iteration, and 65 s more in reading and expanding the kit cells. The
-system, extremes, trim, trimtemp, mismatch and model benches therefore take
-the logic as it stands in regulation (benches/wwb_ctrl_held.sp), and only
-the supply, ripple and EN edge benches simulate the gate netlist.
+The first routed netlist of the logic had 156 cells and 1666 devices, against
+1352 devices in the rest of the system bench with its array. In the first cut
+with a Yosys netlist, at tt, the system bench took 24.5 minutes against 8,
+the supply bench 22 against 5, the ripple bench 12.6 against 1.3 and the EN
+edge bench 6 against 0.5. With the routed netlist (28 hold buffers and 16
+port buffers more) the system bench at tt did not finish within its 30
+minutes, and the supply bench took 24.0 minutes. The logic alone, 30 us with
+CLK running, spent 43 s in the transient, 4.3 ms an iteration, and 65 s more
+in reading and expanding the kit cells. The system, extremes, trim,
+trimtemp, mismatch and model benches therefore take the logic as it stands
+in regulation (benches/wwb_ctrl_held.sp), and only
+the supply, ripple and EN edge benches simulate the gate netlist. The
+routed netlist now has 169 cells and 1852 devices, because its hold buffers
+are clkdlybuf4s25_2 cells (see "Oxide of the kit's delay cells").
+
+Oxide of the kit's delay cells
+------------------------------
+
+With the routed netlist of 156 cells, the EN edge bench at tt (signoff sim,
+schematic, pump extracted) read en_edge_oxide 2.09 V against 1.98 V, where
+it had read 1.96 V at tt without the logic (signoff sim at tt on the tree
+before the logic, at the non-overlap generator's x3.m): the inner node a_391_47
+of two dlygate4sd3_1 hold buffers, on the release synchroniser, fell below
+VSS on the edge that EN's fall sends through them. Decks of single kit cells
+extracted from the kit's layout, driven by buf_1 at tt, show the inner node
+0.28 V below VSS for dlygate4sd3_1 and 0.30 V for clkdlybuf4s50_1, both with
+0.5 um inner devices, against 0.17 V for clkdlybuf4s25_1 and 0.13 V for
+clkdlybuf4s15_1. Three attempts, each an EN edge bench at tt (signoff sim,
+schematic, pump extracted):
+
+1. The dlygate4sd and clkdlybuf4s50 cells barred from hold repair: the flow
+   took 41 clkdlybuf4s25_2, and the bench read 2.02 V of oxide at the inner
+   node of a clkdlybuf4s25_1 port buffer, and 0.577 V of forward bias at an
+   nfet stack node of an a311oi_1 (0.573 V before).
+2. Every delay cell but clkdlybuf4s15 barred: hold repair stopped at its
+   buffer limit during clock tree synthesis.
+3. As 1, and no port buffers: 46 clkdlybuf4s25_2, and the bench read 2.19 V
+   of oxide and 0.64 V of forward bias at the nfet stack nodes of a gate
+   that a port then drives.
+
+The flow keeps the first (flow/config.mk). The row stays open at tt, at the
+kit cells' own nodes (en_edge_oxide in signoff/pending).

@@ -41,6 +41,16 @@ export CTS_ARGS = -clk_nets gated_clk -sink_clustering_enable -repair_clock_nets
   -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1
 
 # timing repair
+# The kit's delay cells delay through long inner devices whose channel charge drives their
+# inner node below VSS on a fast input edge: 0.27 to 0.30 V for the dlygate4sd and clkdlybuf4s50
+# cells (0.5 um), 0.17 V for clkdlybuf4s25 (0.25 um), in decks of each cell alone extracted from
+# the kit's layout at tt. The EN edge bench read 2.09 V of oxide at tt on a dlygate4sd3_1 hold
+# buffer, and 2.02 V on a clkdlybuf4s25_1 port buffer with the 0.5 um cells barred, so hold repair
+# may not use those. With only 0.15 um buffers hold repair stops at its buffer limit, and without
+# port buffers the bench read 2.19 V at a stack node of a gate that a port then drives.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate4sd1_1 sky130_fd_sc_hd__dlygate4sd2_1 \
+  sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
+
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(WWB_FLOW_DIR)/post_cts.tcl

@@ -8,7 +8,7 @@ wetwell-bias is SKY130 hard IP that holds the isolated p-well under the NMOS of 
                  \--REF_OK--------------------------------------------------- -/----------------> wwb_clamp (VWELL to VSS while EN or REF_OK is low)
 ```
 
-Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) is part of `wwb_top`. The supply, ripple and EN edge benches simulate it as the flow's routed gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. The system, extremes, trim, trimtemp, mismatch and model benches take a stand-in of the logic as it stands in regulation (`benches/wwb_ctrl_held.sp`: CODE equal to TRIM, DEEPEN low, READY high), because the logic's 1666 kit devices make a bench about three times slower and the system bench at tt did not finish in 30 minutes with them (item control-logic in `signoff/pending`). It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, keeps BOOST set through the clock gate's DEEPEN input while it steps deeper, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
+Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) is part of `wwb_top`. The supply, ripple and EN edge benches simulate it as the flow's routed gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. The system, extremes, trim, trimtemp, mismatch and model benches take a stand-in of the logic as it stands in regulation (`benches/wwb_ctrl_held.sp`: CODE equal to TRIM, DEEPEN low, READY high), because the logic's 1852 kit devices make a bench about three times slower and the system bench at tt did not finish in 30 minutes with them (item control-logic in `signoff/pending`). It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, keeps BOOST set through the clock gate's DEEPEN input while it steps deeper, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
 
 ![pump core layout](doc/layout_pump.png)
 
@@ -140,16 +140,16 @@ The control logic `rtl/wwb_ctrl.sv` goes through the stock OpenROAD flow at `$FL
 
 The flow repairs timing at ss, 100 C, 1.60 V and at ff, -40 C, 1.95 V. The kit has no view at 0 or 70 C and none at 1.98 V, and at these supplies the cells' delays do not all move the same way with temperature, so the sign-off timing also checks ss at -40 C and ff at 100 C. The tree is built only for the gated clock, from clkbuf_1, and CLK drives the release synchroniser and the kit clock gate (`clock_gate`, sky130_fd_sc_hd__dlclkp_1) straight from the port, because every buffer on the free-running clock draws current at 1 MHz all the time. EN, REF_OK, PUMP_REQ and BOOST are false paths into their synchronisers, CODE and DEEPEN are false paths to their asynchronous consumers, and TRIM and READY are timed against CLK with 200 ns of delay outside the block.
 
-`make flow` on this machine, on the logic of this version, took 1.7 minutes and gave these figures:
+`make flow` on this machine, on the logic of this version, took 1.8 minutes and gave these figures:
 
 | View | Worst setup slack | Worst hold slack |
 |---|---|---|
-| ss, 100 C, 1.60 V | 791.22 ns | 0.710 ns |
-| ff, -40 C, 1.95 V | 797.29 ns | 0.112 ns |
-| ss, -40 C, 1.60 V | 790.61 ns | 0.257 ns |
-| ff, 100 C, 1.95 V | 797.26 ns | 0.126 ns |
+| ss, 100 C, 1.60 V | 791.94 ns | 0.856 ns |
+| ff, -40 C, 1.95 V | 797.49 ns | 0.096 ns |
+| ss, -40 C, 1.60 V | 791.13 ns | 0.856 ns |
+| ff, 100 C, 1.95 V | 797.46 ns | 0.120 ns |
 
-There were no routing DRC, antenna, slew, capacitance or fanout violations. The flow reports 156 cells of 1658 um2, besides 217 fill and 31 tap cells. Of these, 20 are dfrtp_1 flops, 16 are port buffers (clkdlybuf4s15_1) and 28 are hold buffers (dlygate4sd3_1), most of them on TRIM, whose minimum input delay is zero. Three runs of an earlier version of the flow into fresh folders gave the same routed netlist, DEF and timing figures.
+There were no routing DRC, antenna, slew, capacitance or fanout violations. The flow reports 169 cells of 1788 um2, besides 202 fill and 31 tap cells. Of these, 20 are dfrtp_1 flops, 16 are port buffers (clkdlybuf4s25_1) and 41 are hold buffers (clkdlybuf4s25_2). The hold repair may not use the dlygate4sd or clkdlybuf4s50 cells (`DONT_USE_CELLS` in `flow/config.mk`): their 0.5 um inner devices pushed an inner node 0.27 to 0.30 V below VSS in decks of each cell alone at tt, and the EN edge bench read 2.09 V of oxide at tt on a dlygate4sd3_1 hold buffer, and 2.02 V without them (doc/failures.rst). Three runs of this version into fresh folders gave the same routed netlist.
 
 ![control logic layout](doc/layout_ctrl.png)
 
