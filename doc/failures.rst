@@ -529,3 +529,15 @@ schematic, pump extracted):
 
 The flow keeps the first (flow/config.mk). The row stays open at tt, at the
 kit cells' own nodes (en_edge_oxide in signoff/pending).
+
+Settle at tt with the clock gate's DEEPEN input
+-----------------------------------------------
+
+With DEEPEN added to the clock gate's BOOST latch (X20 a nand3 in place of a
+nand2), the system bench at tt (signoff sim, schematic, pump extracted) read
+main_tt 0.5718 V against 0.5734 V, and settle 171 us against 146.1 us, with
+the logic's stand-in in the bench; a first cut with the logic's gate netlist
+read the same 0.5718 V. The well enters the 5% band within the 150 to 180 us
+window, so a shift of 1.6 mV moves its last entry by a limit cycle. The
+faster start of the cold-corner work is to give the window its margin
+(review finding R12); not mended here (row settle in signoff/pending).

@@ -97,7 +97,7 @@ make datasheet  # the datasheet's tables and plots from build/signoff, doc/recor
 python3 -m wwb.trimcalc tests/cases/trimcalc_linear.csv --target -0.60  # the trim code nearest a well voltage
 ```
 
-`make sim` draws the pump core, writes the scan includes and runs the system and supply benches at tt in one `signoff sim` call, which took 9.9 minutes on a fresh clone of 5d4c7f2 with an empty HOME. It prints the system bench's `depth_v` (0.573 V), `settle_us` (146 us) and `read_errors` (0) and the supply bench's `idd_ua` (0.299 uA), schematic with the pump extracted, and a line for each row at tt. Three rows at tt are missed (ref_start, system_junction and system_oxide, all on the pending list), so `signoff sim` and with it `make sim` end with a non-zero status.
+`make sim` draws the pump core, writes the scan includes and the logic's start state, and runs the system and supply benches at tt side by side, each in its own `signoff sim` call, with a line as each starts and ends. It prints the system bench's `depth_v`, `settle_us` and `read_errors` and the supply bench's `idd_ua`, and a line for each row at tt. On a fresh clone of 5d4c7f2 with an empty HOME it took 9.9 minutes and printed a depth of 0.573 V, 146 us, 0 errors and 0.299 uA, schematic with the pump extracted. The supply bench now simulates the logic's gate netlist, and alone at tt it took 24.0 minutes (`signoff sim`, the first routed netlist of 156 cells), so `make sim` takes at least that long, against the 15 minutes it should take; it has not been timed again on a fresh clone (item ci-time). Three rows at tt are missed (ref_start, system_junction and system_oxide, all on the pending list), so `signoff sim` and with it `make sim` end with a non-zero status.
 
 ## Model
 
