@@ -26,7 +26,7 @@ CWVTAP vtap 0 2f
 XDUT vtap ibn pump_req vdd 0 wwb_comp
 
 * next stage: the clock gate held disabled with CLK low, and the wire to it
-XGATE 0 0 0 pump_req 0 step boost run vaux 0 wwb_clkgate
+XGATE 0 0 0 pump_req step boost run vaux 0 wwb_clkgate
 CWREQ pump_req 0 5f
 
 

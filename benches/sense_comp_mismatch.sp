@@ -29,7 +29,7 @@ XSENSE vref vtap vwell 0 vdd vdd 0 wwb_sense
 XCOMP vtap ibn pump_req vdd 0 wwb_comp
 
 * next stage: the clock gate held disabled with CLK low, and the wires
-XGATE 0 0 0 pump_req 0 step boost run vaux 0 wwb_clkgate
+XGATE 0 0 0 pump_req step boost run vaux 0 wwb_clkgate
 CWVREF vref 0 4f
 CWVTAP vtap 0 2f
 CWIBN ibn 0 5f

@@ -1,6 +1,6 @@
 * wwb_clkgate: per-edge pump clock gate and boost latch
 
-.subckt wwb_clkgate CLK EN REF_OK PUMP_REQ DEEPEN STEP BOOST RUN VDD VSS
+.subckt wwb_clkgate CLK EN REF_OK PUMP_REQ STEP BOOST RUN VDD VSS
 
 * clock buffer
 X1 CLK CLKB VDD VSS wwb_clkgate_inv
@@ -55,11 +55,9 @@ X16 GOB ARMEDB ARMED VDD VSS wwb_clkgate_nand2
 X17 RUN ARMED ARMEDB VDD VSS wwb_clkgate_nand2
 
 * boost from enable until the first stop after the start delay
-* DEEPEN holds the latch set while the logic steps toward a deeper code.
 X18 PUMP_REQ PRB VDD VSS wwb_clkgate_inv
 X19 RUN ARMED PRB CLRB VDD VSS wwb_clkgate_nand3
-X28 DEEPEN DEEPENB VDD VSS wwb_clkgate_inv
-X20 RUN BOOSTB DEEPENB BOOSTI VDD VSS wwb_clkgate_nand3
+X20 RUN BOOSTB BOOSTI VDD VSS wwb_clkgate_nand2
 X21 CLRB BOOSTI BOOSTB VDD VSS wwb_clkgate_nand2
 X22 BOOSTI BOOSTN VDD VSS wwb_clkgate_inv
 X23 BOOSTN BOOST VDD VSS wwb_clkgate_inv

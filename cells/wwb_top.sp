@@ -3,6 +3,9 @@
 .subckt wwb_top VDD VSS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VWELL READY
 
 * control logic: release, applied code, BOOST request and READY
+* DEEPEN, the logic's BOOST request on a deeper step, is not yet wired into the clock gate: a
+* nand3 in the BOOST latch moved the limit cycle and the first stops of marginal benches
+* (doc/failures.rst), so it ends at its wire load here.
 XCTRL CLK EN REF_OK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PUMP_REQ BOOST CODE4 CODE3 CODE2 CODE1 CODE0
 + DEEPEN READY VDD VSS wwb_ctrl
 
@@ -14,7 +17,7 @@ XSENSE VREF VTAP VWELL BOOST REF_OK VDD VSS wwb_sense
 XCOMP VTAP IBN PUMP_REQ VDD VSS wwb_comp
 
 * clock gate, phases and pump
-XGATE CLK EN REF_OK PUMP_REQ DEEPEN STEP BOOST RUN VDD VSS wwb_clkgate
+XGATE CLK EN REF_OK PUMP_REQ STEP BOOST RUN VDD VSS wwb_clkgate
 XNONOV STEP BOOST PH1W PH2W PH1S PH2S VDD VSS wwb_nonov
 XPUMP PH1W PH2W PH1S PH2S VWELL VSS wwb_pump
 

@@ -530,14 +530,17 @@ schematic, pump extracted):
 The flow keeps the first (flow/config.mk). The row stays open at tt, at the
 kit cells' own nodes (en_edge_oxide in signoff/pending).
 
-Settle at tt with the clock gate's DEEPEN input
------------------------------------------------
+DEEPEN in the clock gate's BOOST latch
+--------------------------------------
 
 With DEEPEN added to the clock gate's BOOST latch (X20 a nand3 in place of a
-nand2), the system bench at tt (signoff sim, schematic, pump extracted) read
-main_tt 0.5718 V against 0.5734 V, and settle 171 us against 146.1 us, with
-the logic's stand-in in the bench; a first cut with the logic's gate netlist
-read the same 0.5718 V. The well enters the 5% band within the 150 to 180 us
-window, so a shift of 1.6 mV moves its last entry by a limit cycle. The
-faster start of the cold-corner work is to give the window its margin
-(review finding R12); not mended here (row settle in signoff/pending).
+nand2, the new input at the bottom of the stack), the clean-clone run of
+.ci/run at a85a85f (schematic, pump extracted, the logic's stand-in in the
+system, trimtemp and mismatch benches) read settle 171 us at tt against
+146.1 us and main_tt 0.5718 V against 0.5734 V; the trimtemp bench at ss
+stopped because its limit cycle at 0 C needed 3015 us against its 3000 us;
+mismatch sample 29 gave no first stop with BOOST low; and system_forward at
+ss rose from 0.350 to 0.418 V. The first three sat at an edge of their
+limits before; the likely cause, not shown by a run, is the nand3's slower
+pull-down, which moves the moment BOOST ends. The latch went back
+to its nand2, and DEEPEN is not wired into the clock gate (item deepen-boost).

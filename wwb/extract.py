@@ -104,7 +104,7 @@ COMPARATOR_ON_TAP = [
     "XCD tap 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2",
     "CWVTAP tap 0 2f",
     "XCOMP tap ibn req vdd 0 wwb_comp",
-    "XGATE 0 0 0 req 0 step gate_boost gate_run vdd 0 wwb_clkgate",
+    "XGATE 0 0 0 req step gate_boost gate_run vdd 0 wwb_clkgate",
     "CWREQ req 0 5f",
 ]
 
@@ -271,7 +271,7 @@ def pump_body(vdd, boost, depths):
     lines += fixture.inverter("RQ", "req", "rq0")
     lines += [
         ".include $ROOT/cells/wwb_pump.sp",
-        "XGATE clk en ref_ok req 0 step boost run vdd 0 wwb_clkgate",
+        "XGATE clk en ref_ok req step boost run vdd 0 wwb_clkgate",
         "XNONOV step boost ph1w ph2w ph1s ph2s vdd 0 wwb_nonov",
         "XPUMP ph1w ph2w ph1s ph2s vwell 0 wwb_pump",
         "CWSTEP step 0 3f",

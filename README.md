@@ -8,7 +8,7 @@ wetwell-bias is SKY130 hard IP that holds the isolated p-well under the NMOS of 
                  \--REF_OK--------------------------------------------------- -/----------------> wwb_clamp (VWELL to VSS while EN or REF_OK is low)
 ```
 
-Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) is part of `wwb_top`. The supply, ripple and EN edge benches simulate it as the flow's routed gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. The system, extremes, trim, trimtemp, mismatch and model benches take a stand-in of the logic as it stands in regulation (`benches/wwb_ctrl_held.sp`: CODE equal to TRIM, DEEPEN low, READY high), because the logic's 1852 kit devices make a bench about three times slower and the system bench at tt did not finish in 30 minutes with them (item control-logic in `signoff/pending`). It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, keeps BOOST set through the clock gate's DEEPEN input while it steps deeper, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
+Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) is part of `wwb_top`. The supply, ripple and EN edge benches simulate it as the flow's routed gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. The system, extremes, trim, trimtemp, mismatch and model benches take a stand-in of the logic as it stands in regulation (`benches/wwb_ctrl_held.sp`: CODE equal to TRIM, DEEPEN low, READY high), because the logic's 1852 kit devices make a bench about three times slower and the system bench at tt did not finish in 30 minutes with them (item control-logic in `signoff/pending`). It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
 
 ![pump core layout](doc/layout_pump.png)
 
@@ -121,13 +121,13 @@ The code whose level lies nearest the target is chosen, and a target exactly hal
 
 ## Control logic
 
-The control logic (`rtl/wwb_ctrl.sv`, synthesisable SystemVerilog on sky130_fd_sc_hd) sits between the TRIM pins and the reference, and tells the SoC when the well is in regulation. It is part of `wwb_top`: its CODE drives the reference, its DEEPEN holds the clock gate's BOOST latch set while it steps deeper, and READY is a port. Two flops on the free-running CLK form a release synchroniser, which is cleared asynchronously while EN or REF_OK is low. Every other flop is reset by the synchroniser's output and clocked through the kit clock gate (sky130_fd_sc_hd__dlclkp_1), which runs only until READY has risen and while a step is under way.
+The control logic (`rtl/wwb_ctrl.sv`, synthesisable SystemVerilog on sky130_fd_sc_hd) sits between the TRIM pins and the reference, and tells the SoC when the well is in regulation. It is part of `wwb_top`: its CODE drives the reference and READY is a port. Its DEEPEN output is not yet wired into the clock gate: a nand3 in the BOOST latch moved the figures of marginal benches (doc/failures.rst), so in `wwb_top` a deeper step runs on the weak pump half alone (item deepen-boost in `signoff/pending`); the logic bench models the BOOST latch with DEEPEN. Two flops on the free-running CLK form a release synchroniser, which is cleared asynchronously while EN or REF_OK is low. Every other flop is reset by the synchroniser's output and clocked through the kit clock gate (sky130_fd_sc_hd__dlclkp_1), which runs only until READY has risen and while a step is under way.
 
 | Signal | Function |
 |---|---|
 | CODE[4:0] | applied code into the reference. It is TRIM itself while the logic is held in reset, and TRIM is loaded into it at the first gated edge after release, so the reference has settled at the requested code before the pump starts |
 | step | a later TRIM change moves CODE one LSB toward TRIM, and 16 CLK cycles of dwell follow each move, so no code outside the old and new request reaches the reference |
-| DEEPEN | raised by a deeper move with more than four codes still to go, and held to the end of that move's dwell. It sets the clock gate's BOOST latch, so both pump halves run. Smaller deeper steps run on the weak half, because BOOST moves the trip about 60 mV (four steps) shallow and the comparator would otherwise hold the pump off until leakage lifted the well |
+| DEEPEN | raised by a deeper move with more than four codes still to go, and held to the end of that move's dwell. It is to set the clock gate's BOOST latch, so that both pump halves run; in `wwb_top` it is not wired yet. Smaller deeper steps run on the weak half, because BOOST moves the trip about 60 mV (four steps) shallow and the comparator would otherwise hold the pump off until leakage lifted the well |
 | READY | rises at the first pump stop with BOOST low once CODE equals TRIM and the dwell is over (PUMP_REQ and BOOST pass two-flop synchronisers), falls at the first edge after a TRIM change, and falls at once with EN or REF_OK |
 
 TRIM must be driven from the CLK domain (changed after a rising edge). EN, REF_OK, PUMP_REQ and BOOST are asynchronous. A step toward a shallower code is slow, because only leakage lifts the well, so READY then stays low for up to milliseconds. READY also waits for a whole limit cycle after the dwell, because only a stop at the final code counts.
