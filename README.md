@@ -16,7 +16,7 @@ The well lump is a perimeter-only instance of the kit's p-well to deep n-well ca
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit f6e9fc1 on this machine, with an empty HOME, which differs from this version only in text, in the datasheet generator's mismatch table and in a record's header line (`signoff run` of every configuration, at every corner that a row names). The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints. The [datasheet](doc/datasheet.rst) gives every row with its figures at each corner, generated from the same run.
+The figures come from the run of `.ci/run` on a clean clone of commit f6e9fc1 on this machine, with an empty HOME (`signoff run` of every configuration, at every corner that a row names). That commit had no control logic in `wwb_top`; this version adds it, as the gate netlist in the supply, ripple and EN edge benches and as a stand-in elsewhere (see Control logic), and the rows below say where a figure has moved since. The system bench at tt of this version read a depth of 0.575 V and a settle time of 145.1 us in the clean-clone run of .ci/run at b263c9f, which was stopped before its end. The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints. The [datasheet](doc/datasheet.rst) gives every row with its figures at each corner, generated from the same run.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
@@ -25,14 +25,14 @@ The figures come from the run of `.ci/run` on a clean clone of commit f6e9fc1 on
 | settle: to within 5% from VDD at 90% | at most 150 us | 146 us tt, 107 us ff; beyond 171 us at ss (pending) | schematic, pump extracted | system |
 | floor | at most 0.80 V | 0.60 V tt, 0.62 V ff, 0.13 V ss | schematic, pump extracted | system |
 | ref_start | at most 50 us | 64.6 us tt, 107.5 us ss, 87.6 us ff (pending) | schematic, pump extracted | system |
-| supply current in regulation at tt | at most 1.0 uA | 0.299 uA, met | schematic, pump extracted | supply |
+| supply current in regulation at tt | at most 1.0 uA | 0.299 uA without the control logic, met; 0.405 uA with its gate netlist (`signoff sim` at tt on the first routed netlist), met | schematic, pump extracted | supply |
 | ripple with 50 nA added | at most 30 mV | 12.6 mV tt, 12.8 mV ss, 13.5 mV ff, met | schematic, pump extracted | ripple |
 | trim span | 0.45 V and 0.75 V | 0.41 to 0.89 V tt, 0.37 to 0.94 V ff; ss gives no value (pending) | schematic, pump extracted | trim |
 | trim step | at most 20 mV | 17.2 mV tt, 20.5 mV ss, 20.5 mV ff (pending) | schematic, pump extracted | trim |
-| trim_temp: trimmed at 27 C, 0 to 70 C | at most 25 mV | 4.3 mV tt, 10.5 mV ss, 14.1 mV ff, met | schematic, pump extracted | trimtemp |
+| trim_temp: trimmed at 27 C, 0 to 70 C | at most 25 mV | 4.3 mV tt, 10.5 mV ss, 14.1 mV ff, met; since the logic's stand-in, ss gives no value, its limit cycle at 0 C needing 3256 us against the bench's 3000 us (pending) | schematic, pump extracted | trimtemp |
 | write-read at the -0.45 V and -0.75 V codes | 0 errors | 0 at all five corners, the well within 1.7% of each code's regulated level when the pattern starts | schematic, pump extracted | extremes |
 | junction and oxide at the span's ends | 2.8 V, 1.98 V | up to 3.64 V and 3.03 V at floating stack nodes of the non-overlap generator and the array cells (pending) | schematic, pump extracted | extremes |
-| sigma before trim, tt | at most 20 mV | 10.9 mV over 30 samples, met, taken at the first pump stop after BOOST (the regulated mean is pending) | schematic, pump extracted | mismatch |
+| sigma before trim, tt | at most 20 mV | 10.9 mV over 30 samples, taken at the first pump stop after BOOST (the regulated mean is pending); since the logic's stand-in, sample 29 gives no stop within its 100 us run (pending) | schematic, pump extracted | mismatch |
 | model_agreement: model against transistors, 50 nA added | at most 15 mV | 1.50 mV tt, 4.42 mV ss, 2.19 mV ff, met | model against schematic, pump extracted | model |
 | leakage_cut (stretch) | at least 3 | 1.87 at ff | schematic | leakage |
 | pump core DRC, LVS and its row | clean, match, 1.98 V | clean (KLayout and Magic), match, 1.46 V | extracted | pump.toml |
