@@ -39,6 +39,10 @@ XWELL vwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98
 * empty the well at t=0, and it may set the BOOST latch.
 .ic v(xdut.xgate.dly)={vdd}
 .ic v(xdut.xgate.boosti)=0 v(xdut.xgate.boostb)={vdd}
+* STEP's toggle in a definite state (Q high, the rising-edge latch low), the state that the
+* operating point gives the other samples: for sample 29 it solved the toggle's latches at
+* mid-rail, and the pump never stopped in 100 us (doc/failures.rst).
+.ic v(xdut.xgate.q)={vdd} v(xdut.xgate.la)=0
 
 * Steps of at most 50 ns, as in the command benches; the step control still resolves
 * each edge. doc/numerics.rst compares 50 ns with shorter limits.

@@ -22,7 +22,8 @@ XTLN tl tlo 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 * generator and the well lump of the array, without its cells
 .include cells/wwb_top.sp
 .include cells/wwb_pump.sp
-.include cells/wwb_ctrl.sp
+* the logic as it stands in regulation (benches/wwb_ctrl_held.sp gives the reason)
+.include benches/wwb_ctrl_held.sp
 XDUT vdd 0 clk en tl th th tl th vwell ready wwb_top
 * READY into a minimum inverter, as a next stage
 XRDP ready_b ready vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -35,10 +36,6 @@ ILOAD vwell 0 -50n
 
 * well 20 mV shallow of the target, so the first decision pumps
 .ic v(vwell)=-0.58
-
-* logic released, loaded with code 13, idle and READY high, as in regulation
-.param code_bit0=1 code_bit1=0 code_bit2=1 code_bit3=1 code_bit4=0
-.include build/ctrl/regulating.inc
 
 * start delay over and BOOST low, as in regulation
 * At the slow corner the operating point leaves the start delay counting, so the clamp would

@@ -25,7 +25,7 @@ XTLN tl tlo 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps
 .include cells/wwb_top.sp
 .include cells/wwb_pump.sp
 * the logic as it stands in regulation (see benches/wwb_ctrl_held.sp): CODE is TRIM from the
-* start and READY is high; the gate netlist of the logic runs in the supply, ripple and EN edge
+* start and READY is high; the gate netlist of the logic runs in the supply and EN edge
 * benches
 .include benches/wwb_ctrl_held.sp
 XDUT vdd 0 clk en tl th th tl th vwell ready wwb_top

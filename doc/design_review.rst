@@ -267,8 +267,11 @@ Review of the corners landing
 The landing that drew the pump core and rebuilt the reference and the
 comparator was read netlist by netlist, and its CI was run again on a clean
 clone. Small decks of single blocks and a supply dip of the whole generator
-were run beside it at tt, ss and ff. The table gives each finding with the run
-that will show it mended. A finding marked open stands with its figures in
+were run beside it at tt, ss and ff. The figures of the failing cases come
+from those runs: the run of .ci/run on a clean clone of 893a0c3 and the
+review's decks beside it, with every block but the drawn pump core from its
+schematic. The
+table gives each finding with the run that will show it mended. A finding marked open stands with its figures in
 ``signoff/pending`` until the named rework lands.
 
 .. list-table::

@@ -498,9 +498,20 @@ CLK running, spent 43 s in the transient, 4.3 ms an iteration, and 65 s more
 in reading and expanding the kit cells. The system, extremes, trim,
 trimtemp, mismatch and model benches therefore take the logic as it stands
 in regulation (benches/wwb_ctrl_held.sp), and only
-the supply, ripple and EN edge benches simulate the gate netlist. The
+the supply, ripple and EN edge benches simulated the gate netlist. The
 routed netlist now has 169 cells and 1852 devices, because its hold buffers
 are clkdlybuf4s25_2 cells (see "Oxide of the kit's delay cells").
+
+In the clean-clone run of .ci/run at ac19879, with that netlist, the ripple
+bench took 21.6 minutes at tt and 18.4 at ss, and at ff it had not finished
+after 53 minutes, against its time-out of 60; the run of .ci/run on
+c201078, whose circuits equal those of ac19879, failed in its spec group;
+the part of its output that is kept does not name the row. The ripple bench's
+figure is set by the pump, the comparator and the clock gate, and the
+logic's outputs stand still in regulation, so the ripple bench now takes
+the stand-in too; the supply bench keeps the gate netlist, so that the
+logic's current counts in the supply row, and so does the EN edge bench.
+Why ff is so much slower than tt with the gate netlist was not analysed.
 
 Oxide of the kit's delay cells
 ------------------------------
@@ -544,3 +555,36 @@ ss rose from 0.350 to 0.418 V. The first three sat at an edge of their
 limits before; the likely cause, not shown by a run, is the nand3's slower
 pull-down, which moves the moment BOOST ends. The latch went back
 to its nand2, and DEEPEN is not wired into the clock gate (item deepen-boost).
+With the nand2 back, the clean-clone run of .ci/run at b263c9f still read a
+limit cycle of 3256 us in the trimtemp bench at ss and no stop in mismatch
+sample 29 (see "Mismatch sample 29 from a mid-rail operating point"), so of
+the four only the settle time at tt (145.1 us at b263c9f) and system_forward
+are shown to move with the nand3.
+
+A time step too small at the stand-in's READY source
+----------------------------------------------------
+
+In the clean-clone run of .ci/run at ac19879, the extremes bench at fs
+stopped in its regulated run at the deep code: ngspice's time step fell to
+6e-20 s at 69.5 us, with the trouble named at the branch of the stand-in's
+0 V source from READY to VDD. The deck, run again alone with the bench's
+.spiceinit, stopped at the same time. The stand-in drove CODE, DEEPEN and
+READY through ideal 0 V sources; with each output a 1 kilohm resistor, as
+a driver's output resistance, the same deck ran to its end (100 us in 43 s).
+The stand-in now uses the resistors.
+
+Mismatch sample 29 from a mid-rail operating point
+--------------------------------------------------
+
+In the clean-clone runs of .ci/run at a85a85f, b263c9f and ac19879, mismatch
+sample 29 gave no pump stop with BOOST low within its 100 us, so sigma had
+29 of 30 samples. The operating point at t=0 of that sample's deck (the run
+at ac19879, read from its log) had solved the clock gate's STEP toggle at
+mid-rail: its rising-edge latch at 0.90 V, Q at 0.22 V, and the supply at
+22 uA against 0.2 uA in the other samples. The pump did not step for about
+30 us and the well had reached only 0.61 V at 100 us. The same deck with the
+toggle preset by .ic to the state that the other samples' operating points
+give (Q high, the rising-edge latch low) stopped at 24.3 us at a depth of
+0.633 V; so did the deck with the stand-in's resistors and no preset. The
+mismatch deck now presets the toggle. The other regulated decks leave it to
+the operating point.

@@ -34,7 +34,7 @@ def regulate(setup, name, code, level, temp=None, load=None, longest=LONGEST_RUN
             raise measure.MeasureError(
                 f"{name}: the limit cycle needs about {needed * 1e6:.0f} us, more than "
                 f"{longest * 1e6:.0f} us")
-        stop_time = max(needed, 2 * stop_time)
+        stop_time = min(max(needed, 2 * stop_time), longest)
 
 
 def main():

@@ -8,7 +8,7 @@ wetwell-bias is SKY130 hard IP that holds the isolated p-well under the NMOS of 
                  \--REF_OK--------------------------------------------------- -/----------------> wwb_clamp (VWELL to VSS while EN or REF_OK is low)
 ```
 
-Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) is part of `wwb_top`. The supply, ripple and EN edge benches simulate it as the flow's routed gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. The system, extremes, trim, trimtemp, mismatch and model benches take a stand-in of the logic as it stands in regulation (`benches/wwb_ctrl_held.sp`: CODE equal to TRIM, DEEPEN low, READY high), because the logic's 1852 kit devices make a bench about three times slower and the system bench at tt did not finish in 30 minutes with them (item control-logic in `signoff/pending`). It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
+Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) is part of `wwb_top`. The supply and EN edge benches simulate it as the flow's routed gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. The system, ripple, extremes, trim, trimtemp, mismatch and model benches take a stand-in of the logic as it stands in regulation (`benches/wwb_ctrl_held.sp`: CODE equal to TRIM, DEEPEN low, READY high), because the logic's 1852 kit devices make a bench about three times slower and the system bench at tt did not finish in 30 minutes with them (item control-logic in `signoff/pending`). It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
 
 ![pump core layout](doc/layout_pump.png)
 
@@ -16,7 +16,7 @@ The well lump is a perimeter-only instance of the kit's p-well to deep n-well ca
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit f6e9fc1 on this machine, with an empty HOME (`signoff run` of every configuration, at every corner that a row names). That commit had no control logic in `wwb_top`; this version adds it, as the gate netlist in the supply, ripple and EN edge benches and as a stand-in elsewhere (see Control logic), and the rows below say where a figure has moved since. The system bench at tt of this version read a depth of 0.575 V and a settle time of 145.1 us in the clean-clone run of .ci/run at b263c9f, which was stopped before its end. The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints. The [datasheet](doc/datasheet.rst) gives every row with its figures at each corner, generated from the same run.
+The figures come from the run of `.ci/run` on a clean clone of commit f6e9fc1 on this machine, with an empty HOME (`signoff run` of every configuration, at every corner that a row names). That commit had no control logic in `wwb_top`; this version adds it, as the gate netlist in the supply and EN edge benches and as a stand-in elsewhere (see Control logic), and the rows below say where a figure has moved since. The system bench at tt of this version read a depth of 0.575 V and a settle time of 145.1 us in the clean-clone run of .ci/run at b263c9f, which was stopped before its end. The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints. The [datasheet](doc/datasheet.rst) gives every row with its figures at each corner, generated from the same run.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
