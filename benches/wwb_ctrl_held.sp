@@ -4,7 +4,7 @@
 * DEEPEN low and READY high, and its gated clock is stopped; only its synchroniser's CLK load
 * is missing here. The system, ripple, trim, trimtemp, model, mismatch and extremes benches use
 * this stand-in, because the logic's 1852 kit devices at transistor level about triple a bench's
-* run time; the supply and EN edge benches simulate the flow's gate netlist (cells/wwb_ctrl.sp).
+* run time; the supply, EN edge and code_step benches simulate the flow's gate netlist.
 * In these benches CODE is TRIM from the start, so power-on does not wait for the logic's
 * release and load, and a code step reaches the reference at once, not one LSB at a time.
 *

@@ -588,3 +588,26 @@ give (Q high, the rising-edge latch low) stopped at 24.3 us at a depth of
 0.633 V; so did the deck with the stand-in's resistors and no preset. The
 mismatch deck now presets the toggle. The other regulated decks leave it to
 the operating point.
+
+The dwell counter of the logic's gate netlist at transistor level
+-----------------------------------------------------------------
+
+The code_step bench (signoff sim at tt, schematic, pump extracted, the
+routed gate netlist of the logic) steps TRIM from code 13 to 15 in
+regulation. The applied code moved 13, 14, 15 with no other code, and READY
+fell at the first edge after the change, but the two moves came 15 cycles
+apart without a load on the well and 14 cycles apart with 50 nA added,
+against the 16 of the RTL. The same netlist simulated in Icarus with the
+kit's functional Verilog models, and the RTL, give 16 cycles. A deck of the
+logic alone at tt, with ideal drivers and the extracted kit cells, showed
+the dwell counter advancing by two at some edges (10 to 12, 14 to 0); the
+same deck with the kit's reference SPICE in place of the extracted cells
+released the logic about 30 cycles late. So at transistor level the gate
+netlist does not yet follow its RTL, and the figure moves with the analog
+conditions around it; a race inside the flops or between the clock tree's
+leaves is suspected and not shown. Without the load, READY did not rise
+within the 110 us run, because it counts only a pump stop after the dwell
+and the unloaded well needs about 0.6 ms at tt to relax through the
+comparator's hysteresis; the bench now adds 50 nA, as the ripple bench
+does, and READY rose 32.2 us after the TRIM change. The row code_step_dwell
+stays open (signoff/pending).

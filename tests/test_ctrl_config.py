@@ -9,7 +9,7 @@ import pytest
 CONFIG = Path("signoff/wetwell.toml")
 HELD_COMMANDS = ("trim", "extremes", "trimtemp", "model")
 # decks that simulate the logic's gate netlist; the others take the stand-in in regulation
-GATE_DECKS = ("benches/supply.sp", "benches/en_edge.sp", "benches/ramp.sp")
+GATE_DECKS = ("benches/supply.sp", "benches/en_edge.sp", "benches/ramp.sp", "benches/code_step.sp")
 HELD_DECKS = ("benches/system.sp", "benches/mismatch.sp", "benches/ripple.sp")
 
 

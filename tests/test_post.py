@@ -141,3 +141,41 @@ def test_ref_ok_that_never_rises_fails(tmp_path):
     power_on_run(tmp_path, lambda time: 0.6 * np.clip(time / 40e-6, 0, 1))
     with pytest.raises(measure.MeasureError):
         post.power_on(tmp_path, "run", 150e-6, 180e-6, ref_ok=True)
+
+
+def code_step_run(path, codes, ready_from):
+    """A run whose applied code takes each (time, code) in turn; TRIM1 rises at 20.25 us."""
+    time = np.linspace(0, 110e-6, 110001)
+    code = np.zeros_like(time, dtype=int)
+    for start, value in codes:
+        code[time >= start] = value
+    bits = [np.where((code >> bit) & 1, 1.8, 0.0) for bit in range(5)]
+    ready = np.where((time < 20.5e-6) | (time >= ready_from), 1.8, 0.0)
+    vdd = np.full_like(time, 1.8)
+    write(path / "ctrl.txt", time, vdd, bits[4], bits[3], bits[2], bits[1], bits[0], ready)
+    trim1 = np.where(time >= 20.25e-6, 1.8, 0.0)
+    write(path / "step.txt", time, -0.6 * np.ones_like(time), vdd, vdd, 0 * vdd, trim1)
+
+
+def test_code_step_reads_path_dwell_and_ready(tmp_path, monkeypatch):
+    code_step_run(tmp_path, [(0, 13), (21e-6, 14), (37e-6, 15)], ready_from=60.2e-6)
+    lines = []
+    monkeypatch.setattr(post, "print_figure", lambda name, value: lines.append((name, value)))
+    post.code_step(tmp_path, "step", 13, 15)
+    assert dict(lines) == {"codes_off_path": 0, "dwell_min_cycles": 16, "ready_early": 0,
+                           "ready_rise_us": pytest.approx(40.25)}
+
+
+def test_code_step_counts_a_skipped_code_and_an_early_ready(tmp_path, monkeypatch):
+    code_step_run(tmp_path, [(0, 13), (21e-6, 15)], ready_from=30.2e-6)
+    lines = []
+    monkeypatch.setattr(post, "print_figure", lambda name, value: lines.append((name, value)))
+    post.code_step(tmp_path, "step", 13, 15)
+    figures = dict(lines)
+    assert figures["codes_off_path"] == 1 and figures["ready_early"] > 0
+
+
+def test_code_step_without_ready_fails(tmp_path):
+    code_step_run(tmp_path, [(0, 13), (21e-6, 14), (37e-6, 15)], ready_from=1)
+    with pytest.raises(measure.MeasureError):
+        post.code_step(tmp_path, "step", 13, 15)

@@ -166,6 +166,50 @@ def first_stop(folder, name):
     raise measure.MeasureError("the pump never stopped with BOOST low")
 
 
+CYCLE = 1e-6
+DWELL = 16
+
+
+def code_step(folder, name, start_code, final_code):
+    """The applied code's path, its dwell and READY through a deeper TRIM step.
+
+    The code is sampled half a cycle after each rising edge of CLK (whole microseconds), so
+    every sample sees settled flops. Each move must be one LSB toward the request, moves
+    DWELL cycles apart, and READY low from the first move until the last dwell has run out.
+    """
+    time, v = measure.read_wrdata(folder / "ctrl.txt", ctrlstate.STATE_NODES)
+    step_time, w = measure.read_wrdata(folder / f"{name}.txt",
+                                       ["well", "vdd", "request", "boost", "trim1"])
+    level = 0.5 * float(v["vdd"][-1])
+    rises = measure.falling_edges(step_time, -w["trim1"], -level)
+    if len(rises) != 1:
+        raise measure.MeasureError(f"TRIM1 rises {len(rises)} times, once expected")
+    change = float(rises[0])
+    samples = np.arange(0.5 * CYCLE, time[-1], CYCLE)
+    bits = {f"code{bit}": np.interp(samples, time, v[f"code{bit}"]) for bit in range(5)}
+    codes = np.array([ctrlstate.applied_code(bits, i, level) for i in range(len(samples))])
+    ready = np.interp(samples, time, v["ready"]) > level
+    moves = [i for i in range(1, len(codes)) if codes[i] != codes[i - 1]]
+    off_path = int(np.count_nonzero(codes[samples < change] != start_code))
+    off_path += sum(1 for i in moves if codes[i] != codes[i - 1] + (1 if final_code > start_code else -1))
+    off_path += int(np.count_nonzero((codes < min(start_code, final_code))
+                                     | (codes > max(start_code, final_code))))
+    print(f"note: applied code {' '.join(f'{codes[i]} at {samples[i] * 1e6:.1f} us' for i in moves)}",
+          flush=True)
+    if not moves or codes[-1] != final_code:
+        raise measure.MeasureError(f"the applied code ends at {codes[-1]}, not {final_code}")
+    print_figure("codes_off_path", off_path)
+    gaps = [round((samples[b] - samples[a]) / CYCLE) for a, b in zip(moves, moves[1:])]
+    print_figure("dwell_min_cycles", min(gaps) if gaps else DWELL)
+    busy_end = samples[moves[-1]] + DWELL * CYCLE
+    busy = (samples >= samples[moves[0]]) & (samples < busy_end)
+    print_figure("ready_early", int(np.count_nonzero(ready & busy)))
+    after = np.nonzero(ready & (samples >= busy_end))[0]
+    if len(after) == 0:
+        raise measure.MeasureError(f"READY did not rise again by {time[-1] * 1e6:.1f} us")
+    print_figure("ready_rise_us", (samples[after[0]] - change) * 1e6)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="kind", required=True)
@@ -186,7 +230,11 @@ def main(argv=None):
     two.add_argument("--scan", action="store_true", help="also read the device scan")
     three = sub.add_parser("first_stop", help="the level of the first pump stop")
     three.add_argument("name", help="wrdata file stem")
-    for parser_of_run in (two, three):
+    four = sub.add_parser("code_step", help="the applied code and READY through a TRIM step")
+    four.add_argument("name", help="wrdata file stem")
+    four.add_argument("--start", type=int, required=True, help="code before the step")
+    four.add_argument("--final", type=int, required=True, help="code that TRIM requests")
+    for parser_of_run in (two, three, four):
         parser_of_run.add_argument("--code", type=int,
                                    help="code that the logic must apply from the start (ctrl.txt)")
     sub.add_parser("scan", help="only the device scan")
@@ -203,6 +251,8 @@ def main(argv=None):
             regulated(folder, args.name, args.stops)
         elif args.kind == "first_stop":
             first_stop(folder, args.name)
+        elif args.kind == "code_step":
+            code_step(folder, args.name, args.start, args.final)
         if args.kind == "scan" or getattr(args, "scan", False):
             scan_figures(folder, getattr(args, "load_apart", False))
     except (measure.MeasureError, scan.ScanError, ctrlstate.StateError) as error:

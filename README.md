@@ -8,7 +8,7 @@ wetwell-bias is SKY130 hard IP that holds the isolated p-well under the NMOS of 
                  \--REF_OK--------------------------------------------------- -/----------------> wwb_clamp (VWELL to VSS while EN or REF_OK is low)
 ```
 
-Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) is part of `wwb_top`. The supply and EN edge benches simulate it as the flow's routed gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. The system, ripple, extremes, trim, trimtemp, mismatch and model benches take a stand-in of the logic as it stands in regulation (`benches/wwb_ctrl_held.sp`: CODE equal to TRIM, DEEPEN low, READY high), because the logic's 1852 kit devices make a bench about three times slower and the system bench at tt did not finish in 30 minutes with them (item control-logic in `signoff/pending`). It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
+Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) is part of `wwb_top`. The supply, EN edge and code_step benches simulate it as the flow's routed gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. The system, ripple, extremes, trim, trimtemp, mismatch and model benches take a stand-in of the logic as it stands in regulation (`benches/wwb_ctrl_held.sp`: CODE equal to TRIM, DEEPEN low, READY high), because the logic's 1852 kit devices make a bench about three times slower and the system bench at tt did not finish in 30 minutes with them (item control-logic in `signoff/pending`). It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
 
 ![pump core layout](doc/layout_pump.png)
 
@@ -16,7 +16,7 @@ The well lump is a perimeter-only instance of the kit's p-well to deep n-well ca
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit f6e9fc1 on this machine, with an empty HOME (`signoff run` of every configuration, at every corner that a row names). That commit had no control logic in `wwb_top`; this version adds it, as the gate netlist in the supply and EN edge benches and as a stand-in elsewhere (see Control logic), and the rows below say where a figure has moved since. The system bench at tt of this version read a depth of 0.575 V and a settle time of 145.1 us in the clean-clone run of .ci/run at b263c9f, which was stopped before its end. The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints. The [datasheet](doc/datasheet.rst) gives every row with its figures at each corner, generated from the same run.
+The figures come from the run of `.ci/run` on a clean clone of commit f6e9fc1 on this machine, with an empty HOME (`signoff run` of every configuration, at every corner that a row names). That commit had no control logic in `wwb_top`; this version adds it, as the gate netlist in the supply, EN edge and code_step benches and as a stand-in elsewhere (see Control logic), and the rows below say where a figure has moved since. The system bench at tt of this version read a depth of 0.575 V and a settle time of 145.1 us in the clean-clone run of .ci/run at b263c9f, which was stopped before its end. The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints. The [datasheet](doc/datasheet.rst) gives every row with its figures at each corner, generated from the same run.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
@@ -134,6 +134,8 @@ TRIM must be driven from the CLK domain (changed after a rising edge). EN, REF_O
 
 The command bench `logic` (`wwb/logic.py`, `make logic`) runs two checks. The self-checking bench `benches/logic/wwb_ctrl_bench.sv` runs the logic with the kit's Verilog model of its clock gate around the model's plant (`model/wwb_plant.sv`, with the tt parameters in `tests/cases/model_parameters_tt.txt`) under Verilator, for seeds 1, 2 and 3. Its 21 cases cover power-on at several codes, one-code and multi-code steps in both directions, a step reversed while it runs, a random walk of TRIM, steps with 400 nA of load, a TRIM change inside the release window, REF_OK and EN dropped during a step and EN toggled at random phases of CLK, each with its expected codes, READY and DEEPEN checked every cycle. It prints `failures`. The reset test `benches/logic/wwb_ctrl_reset.sv` runs seven copies of the logic in Icarus, one from unknown flop states and six from random states of fixed seeds, powers them on with EN high and REF_OK low, raises REF_OK and cycles EN, and counts every unknown output bit in `reset_unknowns`. The bench takes about 32 s. The planted fault `tests/faults/dwell_count_short.patch` starts the dwell counter one count late, so moves come 15 cycles apart, and the bench then reports 216 failures.
 
+The bench `code_step` runs the routed gate netlist at transistor level in the generator on the well lump at tt: regulated at code 13 with 50 nA added, TRIM steps to 15. In `signoff sim` at tt (schematic, pump extracted) the applied code moved 13, 14, 15 and no other code reached the reference, READY fell at the first edge after the change and rose 32.2 us after it, but the two moves came 14 cycles apart against the RTL's 16 (15 without the load). The same netlist in Icarus with the kit's Verilog models gives 16, so at transistor level the gate netlist does not yet follow its RTL; row code_step_dwell is open in `signoff/pending`, and doc/failures.rst gives what was seen. The step runs at tt alone, because the gate netlist about triples a bench's run time.
+
 ## Control logic layout
 
 The control logic `rtl/wwb_ctrl.sv` goes through the stock OpenROAD flow at `$FLOW_HOME` on the sky130hd platform, from Yosys synthesis to the final routed database, with the settings in `flow/config.mk` and the constraints in `flow/wwb_ctrl.sdc`. The script `wwb/flow.py` runs the flow's make targets from synth to finish on two cores in the folder you give it, and stops before `make lvs`. It then times the routed netlist with its extracted parasitics in OpenSTA (`flow/timing.tcl`), one session for each Liberty view with only that view loaded, the SDC and a derate of 5% early and late. It also counts the detailed router's DRC violations, the antenna violations and the slew, capacitance and fanout violations at each view. The command bench `flow` runs it for the rows flow_violations, flow_setup and flow_hold. `make flow` runs it into `build/flow` and leaves the routed netlist with power pins and every fill and tap cell in `build/flow/wwb_ctrl.v`, for the transistor-level simulation.
@@ -169,6 +171,7 @@ Every bench is a plain ngspice deck in `benches/` or a command bench in `wwb/`, 
 | en_edge | EN dropped 5 ns after a CLK edge, three cases, device scan | 6.6 min (5 corners) |
 | supply | regulation with the array idle, well pre-charged | 9.8 min |
 | ripple | regulation with 50 nA added to the well, generator and well lump | 7.0 min (3 corners) |
+| code_step | the logic's routed gate netlist in regulation at code 13 with 50 nA added, TRIM stepped to 15; applied code, dwell and READY | 11 min (tt alone, `signoff sim` on this tree) |
 | mismatch | level of the first pump stop without BOOST, 30 fixed seeds; each run ends at its first stop | 19 min (30 samples) |
 | leakage | one array column with the well forced to 0 and -0.60 V | 1 s |
 | ref_block | reference alone: power-on, code table from operating points at the corner and at 27 C, step transients, drift at the trimmed code | 5.6 min (5 corners) |
