@@ -588,6 +588,12 @@ give (Q high, the rising-edge latch low) stopped at 24.3 us at a depth of
 0.633 V; so did the deck with the stand-in's resistors and no preset. The
 mismatch deck now presets the toggle. The other regulated decks leave it to
 the operating point.
+In the clean-clone run of .ci/run at a282c02, with both the preset and the
+stand-in's resistors, sample 29's operating point matched the other
+samples', yet the pump did not step for about 30 us and the well reached
+0.60 V only at 99 us, with no stop in the run. So the sample stays open
+(sigma in signoff/pending); its transient is fragile and the cause is not
+found.
 
 The dwell counter of the logic's gate netlist at transistor level
 -----------------------------------------------------------------
