@@ -16,24 +16,24 @@ The well lump is a perimeter-only instance of the kit's p-well to deep n-well ca
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit f6e9fc1 on this machine, with an empty HOME (`signoff run` of every configuration, at every corner that a row names). That commit had no control logic in `wwb_top`; this version adds it, as the gate netlist in the supply, EN edge and code_step benches and as a stand-in elsewhere (see Control logic), and the rows below say where a figure has moved since. The system bench at tt of this version read a depth of 0.575 V and a settle time of 145.1 us in the clean-clone run of .ci/run at b263c9f, which was stopped before its end. The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints. The [datasheet](doc/datasheet.rst) gives every row with its figures at each corner, generated from the same run.
+The figures come from the run of `.ci/run` on a clean clone of commit 68abc8d on this machine, with an empty HOME (`signoff run` of every configuration, at every corner that a row names; 48.5 minutes, SIGNOFF PASS for the pump core and SIGNOFF OPEN for the generator, 34 of 61 spec items passed). In that run the supply, EN edge and code_step benches simulate the control logic's routed gate netlist and the other whole-circuit benches a stand-in (see Control logic). The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints. The [datasheet](doc/datasheet.rst) was generated from the clean-clone run at f6e9fc1, before the control logic, and is not yet generated again.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
 | main_tt: settled depth from power-on at tt | 0.57 to 0.63 V | 0.573 V, met | schematic, pump extracted | system |
 | main: read errors after power-on | 0 | 0 at all five corners | schematic, pump extracted | system |
-| settle: to within 5% from VDD at 90% | at most 150 us | 146 us tt, 107 us ff; beyond 171 us at ss (pending) | schematic, pump extracted | system |
+| settle: to within 5% from VDD at 90% | at most 150 us | 108 us ff; 167.9 us tt and beyond 171 us at ss (pending) | schematic, pump extracted | system |
 | floor | at most 0.80 V | 0.60 V tt, 0.62 V ff, 0.13 V ss | schematic, pump extracted | system |
-| ref_start | at most 50 us | 64.6 us tt, 107.5 us ss, 87.6 us ff (pending) | schematic, pump extracted | system |
-| supply current in regulation at tt | at most 1.0 uA | 0.299 uA without the control logic, met; 0.405 uA with its gate netlist (`signoff sim` at tt on the first routed netlist), met | schematic, pump extracted | supply |
-| ripple with 50 nA added | at most 30 mV | 12.6 mV tt, 12.8 mV ss, 13.5 mV ff, met | schematic, pump extracted | ripple |
+| ref_start | at most 50 us | 64.6 us tt, 107.5 us ss, 86.6 us ff (pending) | schematic, pump extracted | system |
+| supply current in regulation at tt | at most 1.0 uA | 0.398 uA with the logic's gate netlist, met (0.299 uA before the logic) | schematic, pump extracted | supply |
+| ripple with 50 nA added | at most 30 mV | 14.9 mV tt, 12.8 mV ss, 13.5 mV ff, met | schematic, pump extracted | ripple |
 | trim span | 0.45 V and 0.75 V | 0.41 to 0.89 V tt, 0.37 to 0.94 V ff; ss gives no value (pending) | schematic, pump extracted | trim |
 | trim step | at most 20 mV | 17.2 mV tt, 20.5 mV ss, 20.5 mV ff (pending) | schematic, pump extracted | trim |
-| trim_temp: trimmed at 27 C, 0 to 70 C | at most 25 mV | 4.3 mV tt, 10.5 mV ss, 14.1 mV ff, met; since the logic's stand-in, ss gives no value, its limit cycle at 0 C needing 3256 us against the bench's 3000 us (pending) | schematic, pump extracted | trimtemp |
+| trim_temp: trimmed at 27 C, 0 to 70 C | at most 25 mV | 5.0 mV tt, 11.6 mV ss, 14.1 mV ff, met | schematic, pump extracted | trimtemp |
 | write-read at the -0.45 V and -0.75 V codes | 0 errors | 0 at all five corners, the well within 1.7% of each code's regulated level when the pattern starts | schematic, pump extracted | extremes |
-| junction and oxide at the span's ends | 2.8 V, 1.98 V | up to 3.64 V and 3.03 V at floating stack nodes of the non-overlap generator and the array cells (pending) | schematic, pump extracted | extremes |
-| sigma before trim, tt | at most 20 mV | 10.9 mV over 30 samples, taken at the first pump stop after BOOST (the regulated mean is pending); since the logic's stand-in, sample 29 gives no stop within its 100 us run (pending) | schematic, pump extracted | mismatch |
-| model_agreement: model against transistors, 50 nA added | at most 15 mV | 1.50 mV tt, 4.42 mV ss, 2.19 mV ff, met | model against schematic, pump extracted | model |
+| junction and oxide at the span's ends | 2.8 V, 1.98 V | up to 4.43 V and 3.89 V at ff, at floating stack nodes of the non-overlap generator and the array cells (pending) | schematic, pump extracted | extremes |
+| sigma before trim, tt | at most 20 mV | 10.74 mV over 29 of the 30 samples, taken at the first pump stop after BOOST (the regulated mean is pending); sample 29 gives no stop within its 100 us run (pending) | schematic, pump extracted | mismatch |
+| model_agreement: model against transistors, 50 nA added | at most 15 mV | 1.66 mV tt, 4.18 mV ss, 2.19 mV ff, met | model against schematic, pump extracted | model |
 | leakage_cut (stretch) | at least 3 | 1.87 at ff | schematic | leakage |
 | pump core DRC, LVS and its row | clean, match, 1.98 V | clean (KLayout and Magic), match, 1.46 V | extracted | pump.toml |
 
@@ -157,30 +157,30 @@ There were no routing DRC, antenna, slew, capacitance or fanout violations. The 
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/` or a command bench in `wwb/`, run by `signoff` at the corners of `signoff/wetwell.limits.toml`, with a Python measurement in `wwb/post.py` where the deck can't measure itself. The times are the wall times of each bench's runs in the clean-clone run of `.ci/run` at 7723eac, added over its corners and samples; each ngspice run has one thread, and the command benches run two simulations at once, so their CPU time is up to twice the figure.
+Every bench is a plain ngspice deck in `benches/` or a command bench in `wwb/`, run by `signoff` at the corners of `signoff/wetwell.limits.toml`, with a Python measurement in `wwb/post.py` where the deck can't measure itself. The times are the wall times of each bench's runs in the clean-clone run of `.ci/run` at 68abc8d (48.5 minutes in all), added over its corners and samples, read from the times of its run files; each ngspice run has one thread, and the command benches run two simulations at once, so their CPU time is up to twice the figure.
 
 | Bench | What it runs | Time over its corners |
 |---|---|---|
-| system | power-on from VDD = 0 with the array, code 13, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 43 min (5 corners) |
-| trim | command bench: trip level of every code from operating points, one regulated run for the offset | 14 min (3 corners) |
-| extremes | command bench: code table and regulated offsets choose the -0.45 V and -0.75 V codes; power-on at the -0.75 V code on the well lump; the array and generator pre-charged at each code, then the write-read pattern; the -0.45 V code stepped to the -0.75 V code on the well lump; device scans of all four runs | 45 min (5 corners) |
-| model | command bench: block runs for every model parameter, the model and a transistor-level regulated run with 50 nA added, with and without it | 14.3 min (3 corners, from single-corner runs on the tree of 056b33c) |
-| trimtemp | command bench: code search at 27 C, regulated mean at 0, 27 and 70 C | 73 min (3 corners, 40 of them at ss) |
-| flow | command bench: the control logic through the OpenROAD flow, then timing at four Liberty views | 1.9 min (no corners) |
-| logic | command bench: the control logic's bench around the model's plant (Verilator) and its reset test (Icarus) | 35 s (no corners) |
-| en_edge | EN dropped 5 ns after a CLK edge, three cases, device scan | 6.6 min (5 corners) |
-| supply | regulation with the array idle, well pre-charged | 9.8 min |
-| ripple | regulation with 50 nA added to the well, generator and well lump | 7.0 min (3 corners) |
-| code_step | the logic's routed gate netlist in regulation at code 13 with 50 nA added, TRIM stepped to 15; applied code, dwell and READY | 11 min (tt alone, `signoff sim` on this tree) |
-| mismatch | level of the first pump stop without BOOST, 30 fixed seeds; each run ends at its first stop | 19 min (30 samples) |
-| leakage | one array column with the well forced to 0 and -0.60 V | 1 s |
-| ref_block | reference alone: power-on, code table from operating points at the corner and at 27 C, step transients, drift at the trimmed code | 5.6 min (5 corners) |
-| ref_mismatch | reference alone at code 13, one operating point a sample | 36 s (30 samples) |
-| comp_block | comparator alone: trips on a 1 mV/us ramp, static trips, delay at 2 mV of overdrive, bias at 12, 24 and 48 nA | 1.8 min (5 corners) |
-| comp_mismatch | comparator alone on the ramp, 30 fixed seeds | 75 s (30 samples) |
-| sense_comp_mismatch | sense stack and comparator with VREF held at 0.60 V, the well ramped through the stop, 30 fixed seeds | 7.5 min (30 samples) |
-| pump_block | pump alone (extracted core): pump-down, weak step, device scan | 17 s (5 corners) |
-| array_block | array alone at forced well levels: pattern and standby current | 6.4 min (5 corners) |
+| system | power-on from VDD = 0 with the array, code 13, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 38.8 min (5 corners) |
+| trim | command bench: trip level of every code from operating points, one regulated run for the offset | 12.0 min (3 corners) |
+| extremes | command bench: code table and regulated offsets choose the -0.45 V and -0.75 V codes; power-on at the -0.75 V code on the well lump; the array and generator pre-charged at each code, then the write-read pattern; the -0.45 V code stepped to the -0.75 V code on the well lump; device scans of all four runs | 39.5 min (5 corners) |
+| model | command bench: block runs for every model parameter, the model and a transistor-level regulated run with 50 nA added, with and without it | 16.6 min (3 corners) |
+| trimtemp | command bench: code search at 27 C, regulated mean at 0, 27 and 70 C | 64.5 min (3 corners) |
+| flow | command bench: the control logic through the OpenROAD flow, then timing at four Liberty views | 2.0 min (no corners) |
+| logic | command bench: the control logic's bench around the model's plant (Verilator) and its reset test (Icarus) | 42 s (no corners) |
+| en_edge | EN dropped 5 ns after a CLK edge, three cases, device scan | 52.1 min (5 corners) |
+| supply | regulation with the array idle, well pre-charged | 33.0 min |
+| ripple | regulation with 50 nA added to the well, generator and well lump | 4.6 min (3 corners) |
+| code_step | the logic's routed gate netlist in regulation at code 13 with 50 nA added, TRIM stepped to 15; applied code, dwell and READY | 13.8 min (tt alone) |
+| mismatch | level of the first pump stop without BOOST, 30 fixed seeds; each run ends at its first stop | 16.4 min (30 samples) |
+| leakage | one array column with the well forced to 0 and -0.60 V | under 3 s |
+| ref_block | reference alone: power-on, code table from operating points at the corner and at 27 C, step transients, drift at the trimmed code | 4.1 min (5 corners) |
+| ref_mismatch | reference alone at code 13, one operating point a sample | 42 s (30 samples) |
+| comp_block | comparator alone: trips on a 1 mV/us ramp, static trips, delay at 2 mV of overdrive, bias at 12, 24 and 48 nA | 1.5 min (5 corners) |
+| comp_mismatch | comparator alone on the ramp, 30 fixed seeds | 66 s (30 samples) |
+| sense_comp_mismatch | sense stack and comparator with VREF held at 0.60 V, the well ramped through the stop, 30 fixed seeds | 5.7 min (30 samples) |
+| pump_block | pump alone (extracted core): pump-down, weak step, device scan | 18 s (5 corners) |
+| array_block | array alone at forced well levels: pattern and standby current | 5.1 min (5 corners) |
 
 `signoff/pump.toml` checks the drawn pump core alone: KLayout's DRC on one thread, Magic's DRC, LVS with Magic and Netgen, extraction, the pump bench on the extracted core and the two planted pump faults, in about 20 s. `signoff/wetwell.toml` plants one circuit fault in the generator, two trim pins swapped at the reference's input (`tests/faults/trim_bits_swapped.patch`), which the row ref_block_step_min catches. `.ci/run` on the clean clone of 7723eac took 41.5 minutes of wall time and 240 CPU-minutes on 8 cores and ended SIGNOFF PASS for the pump core and SIGNOFF FAIL for the generator, only because two rows on the pending list (trim_temp and ref_mismatch_sigma) had been met in that run. With those rows removed, `.ci/run` on a clean clone of b1f6a34 gave the same figures, took 36.2 minutes and 211 CPU-minutes, and ended SIGNOFF PASS for the pump core and SIGNOFF OPEN for the generator, every failure on the pending list. With the model bench and the swapped-trim fault added, `.ci/run` on a clean clone of f6e9fc1 with an empty HOME took 43.8 minutes of wall time on 8 cores, while `make records` ran beside it on two more ngspice processes for its first 40 minutes, and ended SIGNOFF PASS for the pump core and SIGNOFF OPEN for the generator, with 28 of 58 spec items passed, the planted trim fault caught and every failure on the pending list. The model bench took about 23 minutes of that run over its three corners. That is more than the 30 minutes CI aims at, mostly because of the regulated runs at 0 C (pending item ci-time).
 
