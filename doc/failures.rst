@@ -610,8 +610,13 @@ the dwell counter advancing by two at some edges (10 to 12, 14 to 0); the
 same deck with the kit's reference SPICE in place of the extracted cells
 released the logic about 30 cycles late. So at transistor level the gate
 netlist does not yet follow its RTL, and the figure moves with the analog
-conditions around it; a race inside the flops or between the clock tree's
-leaves is suspected and not shown. Without the load, READY did not rise
+conditions around it. In that deck of the logic alone (hsa compatibility
+mode, as signoff runs ngspice) the dwell flops took the right value at each
+rising edge of the gated clock, 10 to 11 at 31.0 us, but then a second value
+at the falling edge of CLK, 11 to 12 at 31.5 us: their outputs moved within
+0.5 ns of the port clock's fall, before the clock tree's leaves fell. So the
+extracted flops pass data on the falling edge, or another path reaches them;
+which of the two is not yet shown. Without the load, READY did not rise
 within the 110 us run, because it counts only a pump stop after the dwell
 and the unloaded well needs about 0.6 ms at tt to relax through the
 comparator's hysteresis; the bench now adds 50 nA, as the ripple bench
