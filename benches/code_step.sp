@@ -53,6 +53,11 @@ ILOAD vwell 0 -50n
 
 * Steps of at most 50 ns, as in the other regulated benches. 20 us of regulation at code 13,
 * two dwells of 16 cycles, and time for the weak half to pump the well two LSB deeper.
+* The logic's flops at transistor level need ngspice's truncation-error test at trtol=1 (7 by
+* default): with the default, steps of a few tenths of a nanosecond at a clock breakpoint
+* were accepted in which held latches of the gate netlist flipped with their clock at rest, so
+* the dwell counter skipped states (doc/numerics.rst, "The logic's gate netlist").
+.option trtol=1
 .tran 10n 110u 0 50n
 .control
 save v(vwell) v(vdd) v(xdut.pump_req) v(xdut.boost) v(t1)

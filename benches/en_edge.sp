@@ -50,6 +50,11 @@ XWELL vwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98
 
 * Integrate with gear: trapezoidal steps ring on the sub-femtofarad stack nodes of the
 * logic and leave non-physical volts on them, which the device scan would report.
+* The logic's flops at transistor level need ngspice's truncation-error test at trtol=1 (7 by
+* default): with the default, steps of a few tenths of a nanosecond at a clock breakpoint
+* were accepted in which held latches of the gate netlist flipped with their clock at rest, so
+* the dwell counter skipped states (doc/numerics.rst, "The logic's gate netlist").
+.option trtol=1
 .option method=gear
 
 .control

@@ -35,6 +35,11 @@ XRDN ready_b ready 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=
 XWELL vwell vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=3.98e5
 
 * run to 170 us after the ramp, the settled window's end as in the system bench
+* The logic's flops at transistor level need ngspice's truncation-error test at trtol=1 (7 by
+* default): with the default, steps of a few tenths of a nanosecond at a clock breakpoint
+* were accepted in which held latches of the gate netlist flipped with their clock at rest, so
+* the dwell counter skipped states (doc/numerics.rst, "The logic's gate netlist").
+.option trtol=1
 .tran 10n {ramp + 170u} 0 50n
 .control
 save v(vwell) v(vdd) v(xdut.vref) v(xdut.ref_ok) v(xdut.boost) v(xdut.pump_req) v(xdut.vtap)

@@ -47,6 +47,11 @@ XARR vdd 0 vwell xarr_wwla xarr_wwlr xarr_rwla xarr_foota xarr_preb xarr_wea xar
 
 * Steps of at most 50 ns, as in the command benches; the step control still resolves
 * each edge. doc/numerics.rst compares 50 ns with shorter limits.
+* The logic's flops at transistor level need ngspice's truncation-error test at trtol=1 (7 by
+* default): with the default, steps of a few tenths of a nanosecond at a clock breakpoint
+* were accepted in which held latches of the gate netlist flipped with their clock at rest, so
+* the dwell counter skipped states (doc/numerics.rst, "The logic's gate netlist").
+.option trtol=1
 .tran 10n 260u 0 50n
 .control
 save v(vwell) v(vdd) v(xdut.pump_req) i(vdd)

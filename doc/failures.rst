@@ -616,9 +616,22 @@ rising edge of the gated clock, 10 to 11 at 31.0 us, but then a second value
 at the falling edge of CLK, 11 to 12 at 31.5 us: their outputs moved within
 0.5 ns of the port clock's fall, before the clock tree's leaves fell. So the
 extracted flops pass data on the falling edge, or another path reaches them;
-which of the two is not yet shown. Without the load, READY did not rise
+which of the two was not shown then. Without the load, READY did not rise
 within the 110 us run, because it counts only a pump stop after the dwell
 and the unloaded well needs about 0.6 ms at tt to relax through the
 comparator's hysteresis; the bench now adds 50 nA, as the ripple bench
 does, and READY rose 32.2 us after the TRIM change. The row code_step_dwell
 stays open (signoff/pending).
+
+Cause and fix. The flops are not at fault: a single extracted dfrtp_1 in a deck of its own
+takes D at each rising edge and holds it through the falling edge. In the
+failing runs the held latches of the dwell flops flipped in one accepted
+time step of about half a nanosecond at the clock source's breakpoint, with
+their own clock and reset at rest (code_step bench: 11 to 12 in a step of
+0.48 ns at 31.5 us, then 13 at the next edge). ngspice's truncation-error
+test with its default trtol of 7 accepted those steps; a tighter charge
+tolerance did not help, trtol=1 or reltol=1e-4 did, and with trtol=1 the deck
+of the logic alone on signoff's models moved the code 16 cycles apart
+(doc/numerics.rst, "The logic's gate netlist"). The benches that simulate the
+gate netlist now set trtol=1. Whether the run with the kit's reference SPICE,
+30 cycles late, had the same cause was not run again.

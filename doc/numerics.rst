@@ -80,3 +80,46 @@ that peaks at 0.91 V with VDD at 1.80 V, no longer crossed half of VDD, so the
 run found one stop where the whole run found two. A resume is not transparent,
 so the regulated runs do not pause; they start at 100 us and grow from their own
 relaxation. The mismatch deck stops once, at its figure, and never resumes.
+
+The logic's gate netlist
+------------------------
+
+A deck of the logic alone (the routed gate netlist, the kit cells as signoff
+extracts them, ideal EN, REF_OK and PUMP_REQ sources, TRIM stepped from code
+13 to 15 at 20.25 us, 1 MHz) was run with ngspice 45 in hsa mode, one thread,
+outside signoff, and the dwell counter was read once a cycle. Two model sets
+were used: the kit's ``sky130.lib.spice`` at tt with an ideal clock, and
+signoff's tt header with the clock through the benches' driver inverter.
+
+============================== ============== ================================ ========
+models, clock                  options        dwell counter and applied code   run
+============================== ============== ================================ ========
+sky130.lib, ideal              5 ns limit     16 cycles a move, 60 us          9.9 min
+sky130.lib, ideal              50 ns limit    11 to 9 at 31.5 us               ---
+sky130.lib, ideal              chgtol=1e-16   11 to 9 at 31.5 us, the same     4.7 min
+sky130.lib, ideal              method=gear    11 to 0                          3.0 min
+sky130.lib, ideal              vntol, abstol  11 to 9                          2.0 min
+sky130.lib, ideal              reltol=1e-4    right to the end of 33 us        4.0 min
+sky130.lib, ideal              trtol=1        right to the end of 33 us        3.6 min
+signoff header, inverter       50 ns limit    wrong before the step            ---
+signoff header, inverter       5 ns limit     1 to 4, code 14 to 15 at once    ---
+signoff header, inverter       reltol=1e-4    16 cycles a move, 40 us          7.6 min
+signoff header, inverter       trtol=1        16 cycles a move, 40 us          6.4 min
+signoff header, inverter       both           16 cycles a move, 40 us          12.5 min
+============================== ============== ================================ ========
+
+Every row but the first has the 50 ns limit of the benches. The run times
+were taken with other runs sharing the eight cores, so only their ratios mean
+much; "---" marks a run that was not timed.
+
+In the failing runs the flops' held latches flipped in a single accepted step
+with their clock at rest: at 31.5 us, the breakpoint where the clock source
+starts an edge, the slave nodes of dwell_0 and dwell_1 fell from 1.80 to
+0.04 V in one step of 0.63 ns while their gated clock and reset stood still.
+The code_step bench showed the same event at its own clock breakpoint (11 to
+12 in one step of 0.48 ns, then 13 at the next edge), which made its 14-cycle
+dwell. A tighter charge tolerance did not change it; a tighter truncation-error
+test (trtol=1, 7 by default) or a tighter relative tolerance did. The benches
+that simulate the gate netlist (supply, EN edge, code_step and the ramp deck)
+now set ``.option trtol=1``, the cheaper of the two; the other benches keep
+the defaults.
