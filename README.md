@@ -134,7 +134,7 @@ TRIM must be driven from the CLK domain (changed after a rising edge). EN, REF_O
 
 The command bench `logic` (`wwb/logic.py`, `make logic`) runs two checks. The self-checking bench `benches/logic/wwb_ctrl_bench.sv` runs the logic with the kit's Verilog model of its clock gate around the model's plant (`model/wwb_plant.sv`, with the tt parameters in `tests/cases/model_parameters_tt.txt`) under Verilator, for seeds 1, 2 and 3. Its 21 cases cover power-on at several codes, one-code and multi-code steps in both directions, a step reversed while it runs, a random walk of TRIM, steps with 400 nA of load, a TRIM change inside the release window, REF_OK and EN dropped during a step and EN toggled at random phases of CLK, each with its expected codes, READY and DEEPEN checked every cycle. It prints `failures`. The reset test `benches/logic/wwb_ctrl_reset.sv` runs seven copies of the logic in Icarus, one from unknown flop states and six from random states of fixed seeds, powers them on with EN high and REF_OK low, raises REF_OK and cycles EN, and counts every unknown output bit in `reset_unknowns`. The bench takes about 32 s. The planted fault `tests/faults/dwell_count_short.patch` starts the dwell counter one count late, so moves come 15 cycles apart, and the bench then reports 216 failures.
 
-The bench `code_step` runs the routed gate netlist at transistor level in the generator on the well lump at tt: regulated at code 13 with 50 nA added, TRIM steps to 15. In `signoff sim` at tt (schematic, pump extracted) the applied code moved 13, 14, 15 and no other code reached the reference, READY fell at the first edge after the change and rose 32.2 us after it, but the two moves came 14 cycles apart against the RTL's 16 (15 without the load). The same netlist in Icarus with the kit's Verilog models gives 16, so at transistor level the gate netlist does not yet follow its RTL; row code_step_dwell is open in `signoff/pending`, and doc/failures.rst gives what was seen. The step runs at tt alone, because the gate netlist about triples a bench's run time.
+The bench `code_step` runs the routed gate netlist at transistor level in the generator on the well lump at tt: regulated at code 13 with 50 nA added, TRIM steps to 15. In `signoff sim` at tt on this machine (schematic, pump extracted, the benches of commit 936d112) the applied code moved 13, 14, 15, the two moves 16 cycles apart, and no other code reached the reference; READY fell at the first edge after the change and rose 36.2 us after it. An earlier run read 14 cycles: ngspice's default truncation-error test accepted time steps in which held latches of the flops flipped with their clock at rest. The benches that simulate the gate netlist (supply, EN edge, code_step and the ramp deck) therefore set `.option trtol=1`, which makes them slower again (code_step 25.5 minutes at tt against 13.8, EN edge 14.2 minutes at tt); doc/numerics.rst gives the decks that showed it and doc/failures.rst the failure. The step runs at tt alone, because the gate netlist makes a bench several times slower.
 
 ## Control logic layout
 
