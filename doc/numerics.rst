@@ -123,3 +123,10 @@ test (trtol=1, 7 by default) or a tighter relative tolerance did. The benches
 that simulate the gate netlist (supply, EN edge, code_step and the ramp deck)
 now set ``.option trtol=1``, the cheaper of the two; the other benches keep
 the defaults.
+
+The cost is large. In signoff sim at tt the code_step bench took 25.5
+minutes with trtol=1 against 13.8 minutes without it (the latter in the
+clean-clone run of .ci/run at 68abc8d). In the clean-clone run of .ci/run
+at 8869d1b the supply bench's one run took 69.2 minutes against 33.0 at
+68abc8d, and the EN edge bench 68.0 minutes over its five corners against
+52.1.

@@ -8,7 +8,7 @@ wetwell-bias is SKY130 hard IP that holds the isolated p-well under the NMOS of 
                  \--REF_OK--------------------------------------------------- -/----------------> wwb_clamp (VWELL to VSS while EN or REF_OK is low)
 ```
 
-Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) is part of `wwb_top`. The supply, EN edge and code_step benches simulate it as the flow's routed gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. The system, ripple, extremes, trim, trimtemp, mismatch and model benches take a stand-in of the logic as it stands in regulation (`benches/wwb_ctrl_held.sp`: CODE equal to TRIM, DEEPEN low, READY high), because the logic's 1852 kit devices make a bench about three times slower and the system bench at tt did not finish in 30 minutes with them (item control-logic in `signoff/pending`). It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
+Every analog block is a hand-written SPICE subcircuit on `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` and deep n-well. The pump core (`wwb_pump_core`, both halves, their bulk switches and clamps, the pump deep n-well and its ring) is drawn by `layout/wwb_pump.py` and every bench simulates its extracted netlist (wire capacitance). The other blocks are simulated from their schematics with estimated wire loads. The control logic (`rtl/wwb_ctrl.sv`) is part of `wwb_top`. The supply, EN edge and code_step benches simulate it as the flow's routed gate netlist on the kit's standard cells (`cells/wwb_ctrl.sp`, written by `wwb/gates.py`), each cell extracted by signoff from the kit's own layout with wire capacitance. The system, ripple, extremes, trim, trimtemp, mismatch and model benches take a stand-in of the logic as it stands in regulation (`benches/wwb_ctrl_held.sp`: CODE equal to TRIM, DEEPEN low, READY high), because the logic's 1852 kit devices make a bench about three times slower, nearly twice that with the tighter truncation-error test (`.option trtol=1`) that its flops need at transistor level, and the system bench at tt did not finish in 30 minutes with them even before that test (item control-logic in `signoff/pending`). It holds the applied code that drives the reference, steps it one LSB every 16 cycles toward a new TRIM, and raises READY. The load is the critical row and column of a 16x16 8T array with its periphery, two lump cells for the other 225 cells and the kit's p-well junction as the rest of the well.
 
 ![pump core layout](doc/layout_pump.png)
 
@@ -16,7 +16,7 @@ The well lump is a perimeter-only instance of the kit's p-well to deep n-well ca
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit 68abc8d on this machine, with an empty HOME (`signoff run` of every configuration, at every corner that a row names; 48.5 minutes, SIGNOFF PASS for the pump core and SIGNOFF OPEN for the generator, 34 of 61 spec items passed). In that run the supply, EN edge and code_step benches simulate the control logic's routed gate netlist and the other whole-circuit benches a stand-in (see Control logic). The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints. The [datasheet](doc/datasheet.rst) was generated from the clean-clone run at f6e9fc1, before the control logic, and is not yet generated again.
+The figures come from the run of `.ci/run` on a clean clone of commit 68abc8d on this machine, with an empty HOME (`signoff run` of every configuration, at every corner that a row names; 48.5 minutes, SIGNOFF PASS for the pump core and SIGNOFF OPEN for the generator, 34 of 61 spec items passed). In that run the supply, EN edge and code_step benches simulate the control logic's routed gate netlist and the other whole-circuit benches a stand-in (see Control logic). The pump core is extracted (wire capacitance) in every bench; the other blocks and the array are schematics, so a figure marked "schematic, pump extracted" comes from that mix. Rows that are not met, and parts that are not built, are listed with their figures in `signoff/pending`, which CI prints. A later run of `.ci/run` on a clean clone of 8869d1b with an empty HOME, whose supply, EN edge and code_step benches set `.option trtol=1` for the logic's flops (see Control logic), took 84.6 minutes and ended SIGNOFF PASS for the pump core and SIGNOFF OPEN for the generator, with 35 of 61 spec items passed and every failure on the pending list; in it code_step_dwell was met (16 cycles) and the supply current was 0.403 uA. The bench times below come from that run; the other figures of the table were not compared with it row by row and stay those of 68abc8d. The [datasheet](doc/datasheet.rst) was generated from the clean-clone run at f6e9fc1, before the control logic, and is not yet generated again.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ The figures come from the run of `.ci/run` on a clean clone of commit 68abc8d on
 | settle: to within 5% from VDD at 90% | at most 150 us | 108 us ff; 167.9 us tt and beyond 171 us at ss (pending) | schematic, pump extracted | system |
 | floor | at most 0.80 V | 0.60 V tt, 0.62 V ff, 0.13 V ss | schematic, pump extracted | system |
 | ref_start | at most 50 us | 64.6 us tt, 107.5 us ss, 86.6 us ff (pending) | schematic, pump extracted | system |
-| supply current in regulation at tt | at most 1.0 uA | 0.398 uA with the logic's gate netlist, met (0.299 uA before the logic) | schematic, pump extracted | supply |
+| supply current in regulation at tt | at most 1.0 uA | 0.398 uA with the logic's gate netlist (0.403 uA with trtol=1 in the run at 8869d1b), met (0.299 uA before the logic) | schematic, pump extracted | supply |
 | ripple with 50 nA added | at most 30 mV | 14.9 mV tt, 12.8 mV ss, 13.5 mV ff, met | schematic, pump extracted | ripple |
 | trim span | 0.45 V and 0.75 V | 0.41 to 0.89 V tt, 0.37 to 0.94 V ff; ss gives no value (pending) | schematic, pump extracted | trim |
 | trim step | at most 20 mV | 17.2 mV tt, 20.5 mV ss, 20.5 mV ff (pending) | schematic, pump extracted | trim |
@@ -97,7 +97,7 @@ make datasheet  # the datasheet's tables and plots from build/signoff, doc/recor
 python3 -m wwb.trimcalc tests/cases/trimcalc_linear.csv --target -0.60  # the trim code nearest a well voltage
 ```
 
-`make sim` draws the pump core, writes the scan includes and the logic's start state, and runs the system and supply benches at tt side by side, each in its own `signoff sim` call, with a line as each starts and ends. It prints the system bench's `depth_v`, `settle_us` and `read_errors` and the supply bench's `idd_ua`, and a line for each row at tt. On a fresh clone of 5d4c7f2 with an empty HOME it took 9.9 minutes and printed a depth of 0.573 V, 146 us, 0 errors and 0.299 uA, schematic with the pump extracted. The supply bench now simulates the logic's gate netlist, and alone at tt it took 24.0 minutes (`signoff sim`, the first routed netlist of 156 cells), so `make sim` takes at least that long, against the 15 minutes it should take; it has not been timed again on a fresh clone (item ci-time). Three rows at tt are missed (ref_start, system_junction and system_oxide, all on the pending list), so `signoff sim` and with it `make sim` end with a non-zero status.
+`make sim` draws the pump core, writes the scan includes and the logic's start state, and runs the system and supply benches at tt side by side, each in its own `signoff sim` call, with a line as each starts and ends. It prints the system bench's `depth_v`, `settle_us` and `read_errors` and the supply bench's `idd_ua`, and a line for each row at tt. On a fresh clone of 5d4c7f2 with an empty HOME it took 9.9 minutes and printed a depth of 0.573 V, 146 us, 0 errors and 0.299 uA, schematic with the pump extracted. The supply bench now simulates the logic's gate netlist with `.option trtol=1`: in the clean-clone run of `.ci/run` at 8869d1b its one run at tt took 69.2 minutes, and alone in `signoff sim` beside three other runs it did not finish within 60 minutes, so `make sim` takes at least about 70 minutes, against the 15 minutes it should take; it has not been timed again on a fresh clone (item ci-time). Three rows at tt are missed (ref_start, system_junction and system_oxide, all on the pending list), so `signoff sim` and with it `make sim` end with a non-zero status.
 
 ## Model
 
@@ -157,30 +157,30 @@ There were no routing DRC, antenna, slew, capacitance or fanout violations. The 
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/` or a command bench in `wwb/`, run by `signoff` at the corners of `signoff/wetwell.limits.toml`, with a Python measurement in `wwb/post.py` where the deck can't measure itself. The times are the wall times of each bench's runs in the clean-clone run of `.ci/run` at 68abc8d (48.5 minutes in all), added over its corners and samples, read from the times of its run files; each ngspice run has one thread, and the command benches run two simulations at once, so their CPU time is up to twice the figure.
+Every bench is a plain ngspice deck in `benches/` or a command bench in `wwb/`, run by `signoff` at the corners of `signoff/wetwell.limits.toml`, with a Python measurement in `wwb/post.py` where the deck can't measure itself. The times are the wall times of each bench's runs in the clean-clone run of `.ci/run` at 8869d1b (84.6 minutes in all, of which the supply bench's one run took 69.2 minutes from about minute 14, so it set the time), added over its corners and samples, read from the times of its run files; each ngspice run has one thread, and the command benches run two simulations at once, so their CPU time is up to twice the figure.
 
 | Bench | What it runs | Time over its corners |
 |---|---|---|
-| system | power-on from VDD = 0 with the array, code 13, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 38.8 min (5 corners) |
-| trim | command bench: trip level of every code from operating points, one regulated run for the offset | 12.0 min (3 corners) |
-| extremes | command bench: code table and regulated offsets choose the -0.45 V and -0.75 V codes; power-on at the -0.75 V code on the well lump; the array and generator pre-charged at each code, then the write-read pattern; the -0.45 V code stepped to the -0.75 V code on the well lump; device scans of all four runs | 39.5 min (5 corners) |
-| model | command bench: block runs for every model parameter, the model and a transistor-level regulated run with 50 nA added, with and without it | 16.6 min (3 corners) |
-| trimtemp | command bench: code search at 27 C, regulated mean at 0, 27 and 70 C | 64.5 min (3 corners) |
-| flow | command bench: the control logic through the OpenROAD flow, then timing at four Liberty views | 2.0 min (no corners) |
-| logic | command bench: the control logic's bench around the model's plant (Verilator) and its reset test (Icarus) | 42 s (no corners) |
-| en_edge | EN dropped 5 ns after a CLK edge, three cases, device scan | 52.1 min (5 corners) |
-| supply | regulation with the array idle, well pre-charged | 33.0 min |
-| ripple | regulation with 50 nA added to the well, generator and well lump | 4.6 min (3 corners) |
-| code_step | the logic's routed gate netlist in regulation at code 13 with 50 nA added, TRIM stepped to 15; applied code, dwell and READY | 13.8 min (tt alone) |
-| mismatch | level of the first pump stop without BOOST, 30 fixed seeds; each run ends at its first stop | 16.4 min (30 samples) |
+| system | power-on from VDD = 0 with the array, code 13, then the write-read pattern at 180 us; device scan of every junction and gate oxide | 40.7 min (5 corners) |
+| trim | command bench: trip level of every code from operating points, one regulated run for the offset | 12.1 min (3 corners) |
+| extremes | command bench: code table and regulated offsets choose the -0.45 V and -0.75 V codes; power-on at the -0.75 V code on the well lump; the array and generator pre-charged at each code, then the write-read pattern; the -0.45 V code stepped to the -0.75 V code on the well lump; device scans of all four runs | 38.9 min (5 corners) |
+| model | command bench: block runs for every model parameter, the model and a transistor-level regulated run with 50 nA added, with and without it | 17.8 min (3 corners) |
+| trimtemp | command bench: code search at 27 C, regulated mean at 0, 27 and 70 C | 71.6 min (3 corners) |
+| flow | command bench: the control logic through the OpenROAD flow, then timing at four Liberty views | 2.1 min (no corners) |
+| logic | command bench: the control logic's bench around the model's plant (Verilator) and its reset test (Icarus) | 36 s (no corners) |
+| en_edge | EN dropped 5 ns after a CLK edge, three cases, device scan | 68.0 min (5 corners) |
+| supply | regulation with the array idle, well pre-charged | 69.2 min |
+| ripple | regulation with 50 nA added to the well, generator and well lump | 5.1 min (3 corners) |
+| code_step | the logic's routed gate netlist in regulation at code 13 with 50 nA added, TRIM stepped to 15; applied code, dwell and READY | 28.6 min (tt alone) |
+| mismatch | level of the first pump stop without BOOST, 30 fixed seeds; each run ends at its first stop | 17.6 min (30 samples) |
 | leakage | one array column with the well forced to 0 and -0.60 V | under 3 s |
-| ref_block | reference alone: power-on, code table from operating points at the corner and at 27 C, step transients, drift at the trimmed code | 4.1 min (5 corners) |
-| ref_mismatch | reference alone at code 13, one operating point a sample | 42 s (30 samples) |
+| ref_block | reference alone: power-on, code table from operating points at the corner and at 27 C, step transients, drift at the trimmed code | 4.3 min (5 corners) |
+| ref_mismatch | reference alone at code 13, one operating point a sample | 36 s (30 samples) |
 | comp_block | comparator alone: trips on a 1 mV/us ramp, static trips, delay at 2 mV of overdrive, bias at 12, 24 and 48 nA | 1.5 min (5 corners) |
-| comp_mismatch | comparator alone on the ramp, 30 fixed seeds | 66 s (30 samples) |
-| sense_comp_mismatch | sense stack and comparator with VREF held at 0.60 V, the well ramped through the stop, 30 fixed seeds | 5.7 min (30 samples) |
+| comp_mismatch | comparator alone on the ramp, 30 fixed seeds | 78 s (30 samples) |
+| sense_comp_mismatch | sense stack and comparator with VREF held at 0.60 V, the well ramped through the stop, 30 fixed seeds | 6.5 min (30 samples) |
 | pump_block | pump alone (extracted core): pump-down, weak step, device scan | 18 s (5 corners) |
-| array_block | array alone at forced well levels: pattern and standby current | 5.1 min (5 corners) |
+| array_block | array alone at forced well levels: pattern and standby current | 6.4 min (5 corners) |
 
 `signoff/pump.toml` checks the drawn pump core alone: KLayout's DRC on one thread, Magic's DRC, LVS with Magic and Netgen, extraction, the pump bench on the extracted core and the two planted pump faults, in about 20 s. `signoff/wetwell.toml` plants one circuit fault in the generator, two trim pins swapped at the reference's input (`tests/faults/trim_bits_swapped.patch`), which the row ref_block_step_min catches. `.ci/run` on the clean clone of 7723eac took 41.5 minutes of wall time and 240 CPU-minutes on 8 cores and ended SIGNOFF PASS for the pump core and SIGNOFF FAIL for the generator, only because two rows on the pending list (trim_temp and ref_mismatch_sigma) had been met in that run. With those rows removed, `.ci/run` on a clean clone of b1f6a34 gave the same figures, took 36.2 minutes and 211 CPU-minutes, and ended SIGNOFF PASS for the pump core and SIGNOFF OPEN for the generator, every failure on the pending list. With the model bench and the swapped-trim fault added, `.ci/run` on a clean clone of f6e9fc1 with an empty HOME took 43.8 minutes of wall time on 8 cores, while `make records` ran beside it on two more ngspice processes for its first 40 minutes, and ended SIGNOFF PASS for the pump core and SIGNOFF OPEN for the generator, with 28 of 58 spec items passed, the planted trim fault caught and every failure on the pending list. The model bench took about 23 minutes of that run over its three corners. That is more than the 30 minutes CI aims at, mostly because of the regulated runs at 0 C (pending item ci-time).
 
