@@ -621,7 +621,7 @@ within the 110 us run, because it counts only a pump stop after the dwell
 and the unloaded well needs about 0.6 ms at tt to relax through the
 comparator's hysteresis; the bench now adds 50 nA, as the ripple bench
 does, and READY rose 32.2 us after the TRIM change. The row code_step_dwell
-stays open (signoff/pending).
+stood open (signoff/pending) until the fix below.
 
 Cause and fix. The flops are not at fault: a single extracted dfrtp_1 in a deck of its own
 takes D at each rising edge and holds it through the falling edge. In the
