@@ -216,9 +216,25 @@ in regulation, with the start-delay node at VDD and the BOOST latch cleared by
 ``.ic``. These figures come from a development deck of the regulated run at ss.
 From power-on the level shifter flips normally at ss. In a development copy of
 the system bench at ss with extra nodes written, HOLD reached 0.45 V and the
-power-on clamp's gate followed the well once RUN rose at about 35 us. Why the
-shifter stays put after an operating point at ss is not analysed yet and is
-listed in ``signoff/pending``.
+power-on clamp's gate followed the well once RUN rose at about 35 us. The next
+note gives the cause for the same state after an EN cycle; that it is also the
+cause here is not shown.
+
+EN taken low and high again at the slow corner
+----------------------------------------------
+
+At ss, with the generator regulating at code 13 and the array on the well, EN
+was taken low and then high again in a development deck. While EN was low the
+clamp took the well to VSS. After EN rose, RUN rose at the end of the start
+delay, but the clamp's level shifter stayed in its clamping state and XMC held
+the well at VSS to the end of the run. At tt and ff the same cycle returned the
+well to its level. With the well at VSS, the hold side's nfet cascode XC2H,
+gated at MIDN, lets HOLD reach only MIDN less a threshold, and at ss that lies
+below the threshold of the pull-down XN1G, so GATE stays high. A longer XN1H
+raised HOLD a little and did not flip the shifter, so it was not kept. Not
+mended: the shifter has to flip in both directions at every corner with margin
+(item ``clamp-flip-ss`` in ``signoff/pending``), and no bench of the project
+takes EN low and high again yet.
 
 Limit cycles of milliseconds at the cold corner
 -----------------------------------------------

@@ -46,7 +46,7 @@ Block figures, also from that run: the comparator's offset is 1.83 mV sigma at t
 | VDD | supply | 1.62 to 1.98 V | IP and array supply; the array deep n-well is tied to it |
 | VSS | ground | 0 V | ground and substrate |
 | CLK | input | CMOS | 1 MHz clock |
-| EN | input | CMOS | high runs the generator; low stops the pump and clamps the well to VSS |
+| EN | input | CMOS | high runs the generator; low stops the pump and clamps the well to VSS; at ss, EN high again after EN low does not restart the generator (pending, item clamp-flip-ss) |
 | TRIM[4:0] | input | CMOS | trim code, 0 shallowest, 31 deepest; code 13 gives -0.60 V at typical |
 | VWELL | analog output | 0 to -0.80 V | isolated p-well of the array NMOS |
 | READY | output | CMOS | high once the comparator has stopped the pump with BOOST low at the applied code; low while the code steps |
@@ -121,7 +121,7 @@ The code whose level lies nearest the target is chosen, and a target exactly hal
 
 ## Control logic
 
-The control logic (`rtl/wwb_ctrl.sv`, synthesisable SystemVerilog on sky130_fd_sc_hd) sits between the TRIM pins and the reference, and tells the SoC when the well is in regulation. It is part of `wwb_top`: its CODE drives the reference and READY is a port. Its DEEPEN output is not yet wired into the clock gate: a nand3 in the BOOST latch moved the figures of marginal benches (doc/failures.rst), so in `wwb_top` a deeper step runs on the weak pump half alone (item deepen-boost in `signoff/pending`); the logic bench models the BOOST latch with DEEPEN. Two flops on the free-running CLK form a release synchroniser, which is cleared asynchronously while EN or REF_OK is low. Every other flop is reset by the synchroniser's output and clocked through the kit clock gate (sky130_fd_sc_hd__dlclkp_1), which runs only until READY has risen and while a step is under way.
+The control logic (`rtl/wwb_ctrl.sv`, synthesisable SystemVerilog on sky130_fd_sc_hd) sits between the TRIM pins and the reference, and raises READY at the first pump stop with BOOST low at the applied code. That stop can come before the well has reached its level, because during the approach the sense tap can pass its trip while the well is still short of it, so READY does not tell the SoC that the well is regulated. It is part of `wwb_top`: its CODE drives the reference and READY is a port. Its DEEPEN output is not yet wired into the clock gate: a nand3 in the BOOST latch moved the figures of marginal benches (doc/failures.rst), so in `wwb_top` a deeper step runs on the weak pump half alone (item deepen-boost in `signoff/pending`); the logic bench models the BOOST latch with DEEPEN. Two flops on the free-running CLK form a release synchroniser, which is cleared asynchronously while EN or REF_OK is low. Every other flop is reset by the synchroniser's output and clocked through the kit clock gate (sky130_fd_sc_hd__dlclkp_1), which runs only until READY has risen and while a step is under way.
 
 | Signal | Function |
 |---|---|
